@@ -1,0 +1,48 @@
+skarn-sense channel: off, wake at 200 uA, steps to +-400 uA, off, with the sequencer as transistors
+.include ../spice/skarn_afe.spice
+.include ../spice/skarn_channel.spice
+
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+
+* 20 MHz clock from a pad driver, reset released at 0.2 us, en from 0.5 to 5.0 us
+vclk clkpad 0 pulse(0 {dvdd} 20n 0.2n 0.2n 24.8n 50n)
+rclk clkpad clk 50
+vrst rst_n 0 pwl(0 0 200n 0 201n {dvdd})
+ven en 0 pwl(0 0 500n 0 501n {dvdd} 5u {dvdd} 5.001u 0)
+
+* 200 uA differential at wake, then +400 uA and -400 uA
+iinp 0 inp pwl(0 100u 3u 100u 3.01u 200u 4u 200u 4.01u -200u)
+iinn 0 inn pwl(0 -100u 3u -100u 3.01u -200u 4u -200u 4.01u 200u)
+rsrcp inp 0 50k
+csrcp inp 0 2p
+rsrcn inn 0 50k
+csrcn inn 0 2p
+cloadp outp 0 1p
+cloadn outn 0 1p
+cready ready 0 5f
+
+xdut inp inn outp outn clk rst_n en ready avdd 0 dvdd 0 skarn_channel
+
+.option method=gear
+.control
+save avdd dvdd outp outn ready vavdd#branch vdvdd#branch inp inn
+.include ../build/probes/channel.save.inc
+tran 2n 5.5u 0 5n
+
+let vod = v(outp) - v(outn)
+wrdata channel_vod.txt vod
+meas tran vod_final avg vod from=2.8u to=3u
+meas tran vod_plus avg vod from=3.8u to=4u
+meas tran vod_minus avg vod from=4.8u to=5u
+meas tran t_ready when v(ready)=0.6 rise=1
+meas tran iavdd_on avg vavdd#branch from=2.5u to=2.9u
+meas tran idvdd_on avg vdvdd#branch from=2.5u to=2.9u
+meas tran vin_off_max max v(inp) from=5.3u to=5.5u
+let rm_kohm = -(vod_plus - vod_minus) / 800u / 1e3
+let ready_us = t_ready * 1e6 - 0.5005
+let power_mw = -(v(avdd)[0] * iavdd_on + v(dvdd)[0] * idvdd_on) * 1e3
+print rm_kohm ready_us power_mw vod_final vin_off_max
+.include ../build/probes/channel.meas.inc
+.endc
+.end

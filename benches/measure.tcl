@@ -1,0 +1,211 @@
+# measurements of the benches, sourced by the post scripts and by tests/run.tcl
+
+namespace eval measure {
+  namespace export *
+}
+
+proc measure::fail {message} {
+  error "measure: $message"
+}
+
+# numeric columns of an ngspice wrdata file
+proc measure::read_table {path {columns 0}} {
+  if {![file readable $path]} { fail "no file $path" }
+  set channel [open $path r]
+  set rows {}
+  set number 0
+  while {[gets $channel line] >= 0} {
+    incr number
+    if {[string trim $line] eq ""} { continue }
+    set row {}
+    foreach word [regexp -all -inline {\S+} $line] {
+      if {![string is double -strict $word]} {
+        close $channel
+        fail "$path line $number is not numeric: [string range $line 0 60]"
+      }
+      lappend row [expr {double($word)}]
+    }
+    if {$columns && [llength $row] != $columns} {
+      close $channel
+      fail "$path line $number has [llength $row] columns, not $columns"
+    }
+    lappend rows $row
+  }
+  close $channel
+  if {[llength $rows] < 2} { fail "$path holds fewer than two rows" }
+  return $rows
+}
+
+# figures printed as "name = value" in an ngspice log
+proc measure::log_figures {path pattern} {
+  if {![file readable $path]} { fail "no file $path" }
+  set channel [open $path r]
+  set text [read $channel]
+  close $channel
+  set figures {}
+  # print lines, and measure lines that end with at= or from= to=
+  foreach {-> name value} [regexp -all -inline -line {^\s*(\S+)\s*=\s*(\S+)(?:\s+(?:at|from)\s*=.*)?\s*$} $text] {
+    if {![string match $pattern $name]} { continue }
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} { fail "$name in $path is not a number: $value" }
+    dict set figures $name [expr {double($value)}]
+  }
+  return $figures
+}
+
+# largest value and its name
+proc measure::worst_max {figures} {
+  if {[dict size $figures] == 0} { fail "no figures to take the largest of" }
+  set best_name ""
+  foreach {name value} $figures {
+    if {$best_name eq "" || $value > $best_value} {
+      set best_name $name
+      set best_value $value
+    }
+  }
+  return [list $best_name $best_value]
+}
+
+# linear interpolation of a sampled waveform
+proc measure::sample_at {times values t} {
+  set last [expr {[llength $times] - 1}]
+  if {$t < [lindex $times 0] || $t > [lindex $times $last]} { fail "time $t lies outside the record" }
+  set low 0
+  set high $last
+  while {$high - $low > 1} {
+    set middle [expr {($low + $high) / 2}]
+    if {[lindex $times $middle] <= $t} { set low $middle } else { set high $middle }
+  }
+  set t0 [lindex $times $low]
+  set t1 [lindex $times $high]
+  set v0 [lindex $values $low]
+  set v1 [lindex $values $high]
+  if {$t1 == $t0} { return $v0 }
+  return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# total harmonic distortion over the last whole periods of the record
+proc measure::thd_db {times values frequency {periods 2} {harmonics 9}} {
+  if {[llength $times] != [llength $values]} { fail "times and values differ in length" }
+  if {$frequency <= 0} { fail "the fundamental must be positive" }
+  set period [expr {1.0 / $frequency}]
+  set stop [lindex $times end]
+  set start [expr {$stop - $periods * $period}]
+  if {$start < [lindex $times 0]} { fail "the record is shorter than $periods periods" }
+  set points [expr {256 * $periods}]
+  set grid {}
+  for {set n 0} {$n < $points} {incr n} {
+    lappend grid [sample_at $times $values [expr {$start + $n * $periods * $period / $points}]]
+  }
+  set power 0.0
+  for {set harmonic 1} {$harmonic <= $harmonics} {incr harmonic} {
+    set real 0.0
+    set imaginary 0.0
+    set n 0
+    foreach value $grid {
+      set angle [expr {2.0 * acos(-1) * $harmonic * $periods * $n / $points}]
+      set real [expr {$real + $value * cos($angle)}]
+      set imaginary [expr {$imaginary + $value * sin($angle)}]
+      incr n
+    }
+    set magnitude [expr {hypot($real, $imaginary) * 2.0 / $points}]
+    if {$harmonic == 1} {
+      set fundamental $magnitude
+    } else {
+      set power [expr {$power + $magnitude * $magnitude}]
+    }
+  }
+  if {$fundamental <= 0} { fail "no fundamental in the record" }
+  if {$power <= 0} { return -200.0 }
+  return [expr {10.0 * log10($power) - 20.0 * log10($fundamental)}]
+}
+
+# time after which the record stays within a relative band of its final value
+proc measure::settle_time {times values start final band} {
+  if {[llength $times] != [llength $values]} { fail "times and values differ in length" }
+  if {$final == 0} { fail "a relative band needs a final value other than zero" }
+  set limit [expr {abs($final) * $band}]
+  set settled ""
+  set inside 0
+  foreach t $times value $values {
+    if {$t < $start} { continue }
+    if {abs($value - $final) > $limit} {
+      set settled ""
+      set inside 0
+    } elseif {!$inside} {
+      set settled $t
+      set inside 1
+    }
+  }
+  if {$settled eq ""} { fail "the record never settles within [expr {$band * 100}] % of $final" }
+  return [expr {$settled - $start}]
+}
+
+# complex numbers as {real imaginary}
+proc measure::c_mul {a b} {
+  lassign $a ar ai
+  lassign $b br bi
+  return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc measure::c_div {a b} {
+  lassign $a ar ai
+  lassign $b br bi
+  set d [expr {$br * $br + $bi * $bi}]
+  if {$d == 0} { fail "division by zero" }
+  return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+
+proc measure::c_add {a b} {
+  return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
+}
+
+# loop gain from the two runs of a Tian probe: vx, vy from the voltage injection (the source
+# sits between x and y, plus at y), ivi the current through that source from the unit current
+# injection into x
+proc measure::tian_gain {vx vy ivi} {
+  set tv [c_div [list [expr {-[lindex $vx 0]}] [expr {-[lindex $vx 1]}]] $vy]
+  set ti [c_div [c_add {1.0 0.0} $ivi] [list [expr {-[lindex $ivi 0]}] [expr {-[lindex $ivi 1]}]]]
+  set numerator [c_add [c_mul $tv $ti] {-1.0 0.0}]
+  set denominator [c_add [c_add $tv $ti] {2.0 0.0}]
+  return [c_div $numerator $denominator]
+}
+
+# worst phase margin over every unity crossing of a loop gain, from its DC phase
+proc measure::phase_margin {frequencies gains} {
+  if {[llength $frequencies] != [llength $gains] || [llength $frequencies] < 2} { fail "loop gain record is empty or uneven" }
+  set phases {}
+  set previous ""
+  set offset 0.0
+  foreach gain $gains {
+    set phase [expr {atan2([lindex $gain 1], [lindex $gain 0]) * 180.0 / acos(-1)}]
+    if {$previous ne ""} {
+      while {$phase + $offset - $previous > 180.0} { set offset [expr {$offset - 360.0}] }
+      while {$phase + $offset - $previous < -180.0} { set offset [expr {$offset + 360.0}] }
+    }
+    set previous [expr {$phase + $offset}]
+    lappend phases $previous
+  }
+  # a loop whose gain never reaches unity has no crossing to fail at
+  set largest 0.0
+  foreach gain $gains { set largest [expr {max($largest, hypot([lindex $gain 0], [lindex $gain 1]))}] }
+  if {$largest < 1.0} { return [list 180.0 0.0] }
+  if {abs([lindex $phases 0]) > 90.0} { fail "the loop gain is not positive at the lowest frequency (phase [lindex $phases 0] deg): the loop is not negative feedback" }
+  set worst ""
+  set crossing ""
+  for {set n 1} {$n < [llength $gains]} {incr n} {
+    set m0 [expr {hypot([lindex $gains $n-1 0], [lindex $gains $n-1 1])}]
+    set m1 [expr {hypot([lindex $gains $n 0], [lindex $gains $n 1])}]
+    if {$m0 >= 1.0 && $m1 < 1.0} {
+      set share [expr {log($m0) / (log($m0) - log($m1))}]
+      set phase [expr {[lindex $phases $n-1] + $share * ([lindex $phases $n] - [lindex $phases $n-1])}]
+      set f [expr {exp(log([lindex $frequencies $n-1]) + $share * (log([lindex $frequencies $n]) - log([lindex $frequencies $n-1])))}]
+      set margin [expr {180.0 + $phase}]
+      if {$worst eq "" || $margin < $worst} {
+        set worst $margin
+        set crossing $f
+      }
+    }
+  }
+  if {$worst eq ""} { fail "the loop gain does not fall through unity inside the record" }
+  return [list $worst $crossing]
+}

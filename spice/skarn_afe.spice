@@ -1,0 +1,23 @@
+* skarn_afe
+.subckt skarn_afe inp inn outp outn bias_en clamp avdd avss dvdd dvss
+
+* control level shifters
+xlsbias bias_en en enb dvdd dvss avdd avss skarn_ls
+xlsclamp clamp clampa clampb dvdd dvss avdd avss skarn_ls
+
+xbias vbp vbn vcp vcn vcm hold holdb en enb avdd avss skarn_bias
+
+* the core's output and the far end of its feedback network are joined here
+xcore inp inn outp outn outp outn vbp vbn vcp vcn vcm hold holdb clampa clampb avdd avss skarn_core
+
+* estimated wire loads, bias lines across the core
+xwvbp vbp avss cparasitic c=20f
+xwvbn vbn avss cparasitic c=20f
+xwvcp vcp avss cparasitic c=15f
+xwvcn vcn avss cparasitic c=15f
+xwvcm vcm avss cparasitic c=15f
+xwen en avss cparasitic c=10f
+xwenb enb avss cparasitic c=10f
+xwhold hold avss cparasitic c=15f
+xwholdb holdb avss cparasitic c=15f
+.ends skarn_afe

@@ -1,0 +1,189 @@
+# tclsh tests/run.tcl, from the project's root
+source [file join [file dirname [info script]] .. benches measure.tcl]
+
+set passed 0
+set failed 0
+set scratch [file join [pwd] build tests]
+file mkdir $scratch
+
+proc check {name script expected {tolerance 0}} {
+  global passed failed
+  if {[catch {uplevel 1 $script} result]} {
+    puts "FAIL $name: $result"
+    incr failed
+    return
+  }
+  if {$tolerance > 0 ? abs($result - $expected) <= $tolerance : $result eq $expected} {
+    incr passed
+  } else {
+    puts "FAIL $name: got $result, expected $expected"
+    incr failed
+  }
+}
+
+proc check_error {name script pattern} {
+  global passed failed
+  if {[catch {uplevel 1 $script} result]} {
+    if {[string match $pattern $result]} {
+      incr passed
+      return
+    }
+    puts "FAIL $name: wrong error: $result"
+  } else {
+    puts "FAIL $name: no error, got $result"
+  }
+  incr failed
+}
+
+proc write_file {path text} {
+  set channel [open $path w]
+  puts -nonewline $channel $text
+  close $channel
+}
+
+# distorted sines
+proc sine_record {frequency cycles steps amplitudes} {
+  set times {}
+  set values {}
+  set pi [expr {acos(-1)}]
+  for {set n 0} {$n <= $cycles * $steps} {incr n} {
+    set t [expr {$n / double($steps) / $frequency}]
+    set value 0.3
+    set harmonic 1
+    foreach amplitude $amplitudes {
+      set value [expr {$value + $amplitude * sin(2 * $pi * $harmonic * $frequency * $t + 0.1 * $harmonic)}]
+      incr harmonic
+    }
+    lappend times $t
+    lappend values $value
+  }
+  return [list $times $values]
+}
+
+lassign [sine_record 1e6 4 400 {1.0 0.0 0.01}] times values
+check thd_third_at_minus_40 {measure::thd_db $times $values 1e6} -40.0 0.05
+lassign [sine_record 1e6 4 400 {0.8 0.004 0.0 0.0 0.0008}] times values
+check thd_second_and_fifth {measure::thd_db $times $values 1e6} [expr {10 * log10((0.004 ** 2 + 0.0008 ** 2) / 0.64)}] 0.05
+lassign [sine_record 1e6 4 400 {1.0}] times values
+check thd_clean_sine_below_minus_100 {expr {[measure::thd_db $times $values 1e6] < -100}} 1
+check_error thd_short_record {measure::thd_db $times $values 1e5} "*shorter*"
+check_error thd_uneven_lists {measure::thd_db [lrange $times 0 end-1] $values 1e6} "*differ*"
+
+# settling of a first-order step, tau 100 ns, either sign
+set times {}
+set rising {}
+set falling {}
+for {set n 0} {$n <= 20000} {incr n} {
+  set t [expr {$n * 0.1e-9}]
+  lappend times $t
+  set step [expr {$t < 0.2e-6 ? 0.0 : 1.0 - exp(-($t - 0.2e-6) / 100e-9)}]
+  lappend rising [expr {0.8 * $step}]
+  lappend falling [expr {-0.8 * $step}]
+}
+check settle_rising {measure::settle_time $times $rising 0.2e-6 0.8 0.01} [expr {100e-9 * log(100)}] 0.3e-9
+check settle_falling {measure::settle_time $times $falling 0.2e-6 -0.8 0.01} [expr {100e-9 * log(100)}] 0.3e-9
+set late $rising
+lset late 15000 0.5
+check settle_late_excursion {measure::settle_time $times $late 0.2e-6 0.8 0.01} [expr {15001 * 0.1e-9 - 0.2e-6}] 1e-12
+check_error settle_never {measure::settle_time $times $rising 0.2e-6 2.0 0.01} "*never settles*"
+check_error settle_zero_final {measure::settle_time $times $rising 0.2e-6 0.0 0.01} "*other than zero*"
+
+# Tian probe on a loop of gain a, input impedance zin and output impedance zo
+proc probe_runs {a zin zo} {
+  # voltage injection: y = x + 1, (-a y - x) / zo = y / zin
+  set denominator [measure::c_add [measure::c_add {1.0 0.0} $a] [measure::c_div $zo $zin]]
+  set vy [measure::c_div {1.0 0.0} $denominator]
+  set vx [measure::c_add $vy {-1.0 0.0}]
+  # unit current into x with the probe shorted
+  set admittance [measure::c_add [measure::c_div [measure::c_add {1.0 0.0} $a] $zo] [measure::c_div {1.0 0.0} $zin]]
+  set v [measure::c_div {1.0 0.0} $admittance]
+  set iy [measure::c_div $v $zin]
+  set ivi [list [expr {-[lindex $iy 0]}] [expr {-[lindex $iy 1]}]]
+  return [list $vx $vy $ivi]
+}
+set a {30.0 -40.0}
+set zin {2000.0 -500.0}
+set zo {800.0 300.0}
+set expected [measure::c_div [measure::c_mul $a $zin] [measure::c_add $zin $zo]]
+lassign [probe_runs $a $zin $zo] vx vy ivi
+set gain [measure::tian_gain $vx $vy $ivi]
+check tian_real {lindex $gain 0} [lindex $expected 0] 1e-9
+check tian_imaginary {lindex $gain 1} [lindex $expected 1] 1e-9
+
+# two-pole loop: 1000 / ((1 + jf/1k) (1 + jf/1M))
+proc two_pole {frequency} {
+  measure::c_div {1000.0 0.0} [measure::c_mul [list 1.0 [expr {$frequency / 1e3}]] [list 1.0 [expr {$frequency / 1e6}]]]
+}
+set frequencies {}
+set gains {}
+for {set n 0} {$n <= 300} {incr n} {
+  set f [expr {10.0 ** (1 + $n / 50.0)}]
+  lappend frequencies $f
+  lappend gains [two_pole $f]
+}
+set p1 1e3
+set p2 1e6
+set b [expr {1.0 / $p1 ** 2 + 1.0 / $p2 ** 2}]
+set c [expr {1.0 - 1000.0 ** 2}]
+set square [expr {(-$b + sqrt($b ** 2 - 4 * $c / ($p1 ** 2 * $p2 ** 2))) / (2.0 / ($p1 ** 2 * $p2 ** 2))}]
+set crossing [expr {sqrt($square)}]
+set margin [expr {180.0 - (atan($crossing / $p1) + atan($crossing / $p2)) * 180.0 / acos(-1)}]
+check pm_two_pole {lindex [measure::phase_margin $frequencies $gains] 0} $margin 0.2
+check pm_two_pole_crossing {lindex [measure::phase_margin $frequencies $gains] 1} $crossing [expr {0.01 * $crossing}]
+set inverted {}
+foreach gain $gains { lappend inverted [list [expr {-[lindex $gain 0]}] [expr {-[lindex $gain 1]}]] }
+check_error pm_positive_feedback {measure::phase_margin $frequencies $inverted} "*not negative feedback*"
+set small {}
+foreach gain $inverted { lappend small [list [expr {[lindex $gain 0] * 1e-4}] [expr {[lindex $gain 1] * 1e-4}]] }
+check pm_below_unity_everywhere {lindex [measure::phase_margin $frequencies $small] 0} 180.0 1e-9
+set unfinished [lrange $gains 0 100]
+check_error pm_no_crossing_in_record {measure::phase_margin [lrange $frequencies 0 100] $unfinished} "*does not fall through unity*"
+check_error pm_uneven {measure::phase_margin [lrange $frequencies 1 end] $gains} "*uneven*"
+
+# three crossings, the worst one first and then last
+proc polar {magnitude degrees} {
+  set radians [expr {$degrees * acos(-1) / 180.0}]
+  return [list [expr {$magnitude * cos($radians)}] [expr {$magnitude * sin($radians)}]]
+}
+set frequencies {1e3 1e4 1e5 1e6 1e7 1e8}
+set worst_first [list [polar 10 0] [polar 2 -150] [polar 0.5 -150] [polar 2 -100] [polar 0.5 -100] [polar 0.1 -100]]
+set worst_last [list [polar 10 0] [polar 2 -100] [polar 0.5 -100] [polar 2 -150] [polar 0.5 -150] [polar 0.1 -150]]
+check pm_worst_first {lindex [measure::phase_margin $frequencies $worst_first] 0} 30.0 1e-9
+check pm_worst_last {lindex [measure::phase_margin $frequencies $worst_last] 0} 30.0 1e-9
+
+# largest of several figures, in both orders
+check worst_max_first {measure::worst_max {vce_a 1.2 vce_b 0.7}} {vce_a 1.2}
+check worst_max_last {measure::worst_max {vce_b 0.7 vce_a 1.2}} {vce_a 1.2}
+check_error worst_max_empty {measure::worst_max {}} "*no figures*"
+
+# reading files
+write_file $scratch/table.txt " 1.0 2.0\n 2.0 4.5\n"
+check read_table {llength [measure::read_table $scratch/table.txt 2]} 2
+write_file $scratch/garbled.txt " 1.0 2.0\n 2.0 x4.5\n"
+check_error read_table_garbled {measure::read_table $scratch/garbled.txt 2} "*not numeric*"
+check_error read_table_missing {measure::read_table $scratch/none.txt} "*no file*"
+write_file $scratch/run.log "vcemax_q1           =  1.250000e+00 at=  3.100000e-06\nvcemax_q2 = 0.5\nother = 3\n"
+check log_figures {measure::log_figures $scratch/run.log vcemax_*} {vcemax_q1 1.25 vcemax_q2 0.5}
+write_file $scratch/bad.log "vcemax_q1 = nan\n"
+check_error log_figures_garbled {measure::log_figures $scratch/bad.log vcemax_*} "*not a number*"
+
+# gate netlist to SPICE
+set kit [file join $scratch kit.spice]
+write_file $kit ".subckt cell_inv Y A VDD VSS\n.ends\n.subckt cell_dff Q CLK D VDD VSS\n.ends\n"
+write_file $scratch/good.blif ".model top\n.inputs a clk\n.outputs q\n.names \$false\n.gate cell_inv A=a Y=n\[1\]\n.gate cell_dff D=n\[1\] CLK=clk Q=q\n.end\n"
+proc blif2spice {name} {
+  global scratch kit
+  exec tclsh scripts/blif2spice.tcl $scratch/$name.blif $kit $scratch/$name.spice
+  set channel [open $scratch/$name.spice r]
+  set text [read $channel]
+  close $channel
+  return [lrange [split [string trim $text] "\n"] 1 end]
+}
+check blif2spice_port_order {blif2spice good} [list ".subckt top a clk q dvdd dvss" "x1 n_n_1_ a dvdd dvss cell_inv" "x2 q clk n_n_1_ dvdd dvss cell_dff" ".ends top"]
+write_file $scratch/logic.blif ".model top\n.inputs a\n.outputs q\n.names a q\n1 1\n.end\n"
+check_error blif2spice_logic_left {blif2spice logic} "*logic function*"
+write_file $scratch/missing.blif ".model top\n.inputs a\n.outputs q\n.gate cell_dff D=a Q=q\n.end\n"
+check_error blif2spice_open_pin {blif2spice missing} "*no net on its pin CLK*"
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

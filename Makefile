@@ -4,7 +4,7 @@ LIB_TYP   := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS_SP  := $(STDCELL)/spice/sg13g2_stdcell.spice
 SEQ_BUILD := build/skarn_seq
 
-.PHONY: all seq probes nodesets test channel clean
+.PHONY: all seq probes nodesets test channel plots clean
 
 SPICE     := $(wildcard spice/*.spice spice/core/*.spice)
 
@@ -43,6 +43,10 @@ test: all
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+
+# datasheet plots from the last sign-off run (needs gnuplot; not part of the tests)
+plots:
+	gnuplot -e "run='build/signoff/skarn/spec'" scripts/plots.gp
 
 clean:
 	rm -rf build

@@ -24,6 +24,7 @@ meas ac zlow_db find ztdb at=100k
 let zrel = ztdb - zlow_db
 meas ac f3db when zrel=-3 fall=1
 meas ac zpeak_db max zrel
+wrdata ac_zt.txt ztdb
 let bw_mhz = f3db / 1e6
 let rm_ac_kohm = zt[0] / 1e3
 let peaking_db = zpeak_db

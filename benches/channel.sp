@@ -2,8 +2,8 @@ skarn-sense channel: off, wake at 200 uA, steps to +-400 uA, off, with the seque
 .include ../spice/skarn_afe.spice
 .include ../spice/skarn_channel.spice
 
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
+vavdd avdd 0 pwl(0 0 50n {vdd})
+vdvdd dvdd 0 pwl(0 0 50n {dvdd})
 
 * 20 MHz clock from a pad driver, reset released at 0.2 us, en from 0.5 to 5.0 us
 vclk clkpad 0 pulse(0 {dvdd} 20n 0.2n 0.2n 24.8n 50n)
@@ -11,9 +11,9 @@ rclk clkpad clk 50
 vrst rst_n 0 pwl(0 0 200n 0 201n {dvdd})
 ven en 0 pwl(0 0 500n 0 501n {dvdd} 5u {dvdd} 5.001u 0)
 
-* 200 uA differential at wake, then +400 uA and -400 uA
-iinp 0 inp pwl(0 100u 3u 100u 3.01u 200u 4u 200u 4.01u -200u)
-iinn 0 inn pwl(0 -100u 3u -100u 3.01u -200u 4u -200u 4.01u 200u)
+* inputs on once the supplies are up; 200 uA differential at wake, then +400 uA and -400 uA
+iinp 0 inp pwl(0 0 100n 0 110n 100u 3u 100u 3.01u 200u 4u 200u 4.01u -200u)
+iinn 0 inn pwl(0 0 100n 0 110n -100u 3u -100u 3.01u -200u 4u -200u 4.01u 200u)
 rsrcp inp 0 50k
 csrcp inp 0 2p
 rsrcn inn 0 50k
@@ -28,7 +28,8 @@ xdut inp inn outp outn clk rst_n en ready avdd 0 dvdd 0 skarn_channel
 .control
 save avdd dvdd outp outn ready vavdd#branch vdvdd#branch inp inn
 .include ../build/probes/channel.save.inc
-tran 2n 5.5u 0 5n
+* supplies ramp from zero, so the run starts from no operating point
+tran 2n 5.5u 0 5n uic
 
 let vod = v(outp) - v(outn)
 wrdata channel_vod.txt vod
@@ -38,10 +39,12 @@ meas tran vod_minus avg vod from=4.8u to=5u
 meas tran t_ready when v(ready)=0.6 rise=1
 meas tran iavdd_on avg vavdd#branch from=2.5u to=2.9u
 meas tran idvdd_on avg vdvdd#branch from=2.5u to=2.9u
+meas tran vavdd_on avg v(avdd) from=2.5u to=2.9u
+meas tran vdvdd_on avg v(dvdd) from=2.5u to=2.9u
 meas tran vin_off_max max v(inp) from=5.3u to=5.5u
 let rm_kohm = -(vod_plus - vod_minus) / 800u / 1e3
 let ready_us = t_ready * 1e6 - 0.5005
-let power_mw = -(v(avdd)[0] * iavdd_on + v(dvdd)[0] * idvdd_on) * 1e3
+let power_mw = -(vavdd_on * iavdd_on + vdvdd_on * idvdd_on) * 1e3
 print rm_kohm ready_us power_mw vod_final vin_off_max
 .include ../build/probes/channel.meas.inc
 .endc

@@ -19,8 +19,12 @@ foreach row $rows {
 }
 if {$count == 0} { measure::fail "the record ends before 2.8 us" }
 set final [expr {$sum / $count}]
-puts [format "settle_us = %.4f" [expr {[measure::settle_time $times $values $enable_edge $final 0.01] * 1e6}]]
+set settle [expr {[measure::settle_time $times $values $enable_edge $final 0.01] * 1e6}]
+set log [file join $env(SIGNOFF_DIR) run.log]
+set ready [dict get [measure::log_figures $log ready_us] ready_us]
+puts [format "settle_us = %.4f" $settle]
+puts [format "ready_margin_us = %.4f" [expr {$ready - $settle}]]
 
-lassign [measure::worst_max [measure::log_figures [file join $env(SIGNOFF_DIR) run.log] vcemax_*]] device vce
+lassign [measure::worst_max [measure::log_figures $log vcemax_*]] device vce
 puts "vce_max_device: $device"
 puts [format "vce_max_v = %.4f" $vce]

@@ -17,4 +17,11 @@ foreach row $rows {
 }
 if {$count == 0} { measure::fail "the record ends before 1.9 us" }
 set final [expr {$sum / $count}]
-puts [format "start_us = %.4f" [expr {[measure::settle_time $times $values 101e-9 $final 0.05] * 1e6}]]
+
+# a bias that never starts leaves the supply near its off current; the figure is then the whole record
+if {$final < 100e-6} {
+  puts [format "bias_not_started: %.3g A at the end of the record" $final]
+  puts [format "start_us = %.4f" [expr {([lindex $times end] - 101e-9) * 1e6}]]
+} else {
+  puts [format "start_us = %.4f" [expr {[measure::settle_time $times $values 101e-9 $final 0.05] * 1e6}]]
+}

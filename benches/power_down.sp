@@ -2,16 +2,16 @@ skarn-sense power_down: skarn_channel held off with input currents on both pins
 .include ../spice/skarn_afe.spice
 .include ../spice/skarn_channel.spice
 
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
+vavdd avdd 0 pwl(0 0 50n {vdd})
+vdvdd dvdd 0 pwl(0 0 50n {dvdd})
 vclk clkpad 0 pulse(0 {dvdd} 20n 0.2n 0.2n 24.8n 50n)
 rclk clkpad clk 50
 vrst rst_n 0 pwl(0 0 200n 0 201n {dvdd})
 ven en 0 0
 
-* +200/-200, then +200/+200, then -200/-200 uA per pin
-iinp 0 inp pwl(0 200u 1.5u 200u 1.51u 200u 3u 200u 3.01u -200u)
-iinn 0 inn pwl(0 -200u 1.5u -200u 1.51u 200u 3u 200u 3.01u -200u)
+* once the supplies are up: +200/-200, then +200/+200, then -200/-200 uA per pin
+iinp 0 inp pwl(0 0 100n 0 110n 200u 1.5u 200u 1.51u 200u 3u 200u 3.01u -200u)
+iinn 0 inn pwl(0 0 100n 0 110n -200u 1.5u -200u 1.51u 200u 3u 200u 3.01u -200u)
 rsrcp inp 0 50k
 csrcp inp 0 2p
 rsrcn inn 0 50k
@@ -26,7 +26,8 @@ xdut inp inn outp outn clk rst_n en ready avdd 0 dvdd 0 skarn_channel
 .control
 save inp inn vavdd#branch
 .include ../build/probes/channel.save.inc
-tran 2n 4.5u 0 5n
+* supplies ramp from zero, so the run starts from no operating point
+tran 2n 4.5u 0 5n uic
 meas tran ipdcase_differential avg vavdd#branch from=1.2u to=1.5u
 meas tran ipdcase_source avg vavdd#branch from=2.7u to=3u
 meas tran ipdcase_sink avg vavdd#branch from=4.2u to=4.5u

@@ -20,3 +20,79 @@ ngspice stops on the standard cells with a slow ramp
 With a 1 ns input ramp on a kit buffer, ngspice stopped with "timestep too small" inside
 the cell, with trapezoidal or Gear integration and reltol of 1e-3 or 1e-4 alike. Sharper
 clock edges (0.2 ns) ran cleanly at reltol 1e-4. The benches keep those edges.
+
+Miller compensation at b alone left the loop unstable
+------------------------------------------------------
+
+With a single Miller network from b to the output, the loop had a phase margin of -99 deg
+at a 407 MHz crossing at typical. Above the closed-loop pole of Rf and Cf the Miller
+capacitor passes the first stage's current straight to the output, so the loop gain
+levelled out at the first stage's current gain times Cf over Cc, about 10 dB, and never
+fell through unity before the input node and the output mirrors added their phase. A
+larger Cc only lowered the plateau with the crossing. The fix is a nested Miller pair: an
+outer network from a to outn (and an to outp) wraps the first stage, whose feed-forward is
+only the input buffer's copy current. The runs were a hand-run Tian-probe deck on the
+core with ideal bias lines, at typical.
+
+The operating point of skarn_afe does not converge from zero
+-------------------------------------------------------------
+
+With the real bias, ngspice did not find the on state of skarn_afe by Newton, gmin
+stepping, source stepping or its transient fallback, with either solver, although the
+same core converged with ideal bias lines and the start-up transient settled cleanly.
+Nodesets on the main nodes alone were not enough. The benches that need an operating point
+now take nodesets for every node from the settled end of the startup bench at the same
+corner (make nodesets), which converge in one step.
+
+The HBT self-heating network stops ngspice
+------------------------------------------
+
+ngspice reported that the temperature limiting function received NaN, and the off-state
+operating point and two wake transients stopped with "timestep too small" on npn13G2
+devices at zero current or in overload. With selft=0 on those devices the same runs
+finished. Every npn13G2 of the design now runs with selft=0. The hottest device, q1 of the
+input buffer, dissipates about 0.3 mW, which is about 3 K with the kit's thermal resistance,
+so the figures carry that much temperature error on the input pair.
+
+Floating collectors of the output copies in the off state
+---------------------------------------------------------
+
+The collectors of the output stage's npn copies have no path when their NMOS cascodes are
+off, and the off-state operating point failed on them. Small pull-downs on the hold signal
+now define them.
+
+Pin ties released with bias_en lifted collectors during wake
+------------------------------------------------------------
+
+Released on bias_en, the core's collector pull-downs and the pin ties opened while the
+mirrors and cascodes were still coming up, and the first stage's common-mode pair reached
+1.93 V of Vce at typical in the channel bench. skarn_bias now makes a hold signal that is
+released only once vcm passes about 0.85 V, and the core's switches and pin ties follow it.
+
+The first stage's common-mode pair at the release of the hold
+-------------------------------------------------------------
+
+With the hold, q11 and q12 of the first stage's common-mode loop still reached 1.56 V of
+Vce at typical and 1.69 V at fast, at the moment of release. For some 20 ns vrb and b, bn
+are still near avss, so both transistors are off and their PMOS diodes float up on the
+bleed current alone. Two PMOS clamps gated by the sense node now hold the diode nodes
+within a threshold of it while b and bn come up, and are off in steady state. The wake
+bench then gave 1.18 V at fast. Each clamp sits in a well tied to its own source, because
+from avdd the body effect starved it.
+
+Timestep failures at clock edges
+--------------------------------
+
+The channel transient at fast stopped with "timestep too small" at 1.57 us, on a clock
+edge, with trtol at its default of 7. trtol of 4 or less ran through; the configuration now
+sets trtol=4 for every run, together with rshunt of 1e12 ohm on every node, which cured
+the same failure at the en edge at typical. rshunt draws at most a few nanoamperes over the
+whole netlist, against the 2 uA of the power-down limit.
+
+Input current during a fast power-up
+------------------------------------
+
+With 200 uA already in each pin while both supplies ramp from zero in 50 ns, the pin rose
+before the pin ties could close, and q2 of the input buffer reached 1.50 V of Vce at slow.
+The benches now switch the inputs on 100 ns after the supplies; the case with current
+flowing during power-up is on the pending list.

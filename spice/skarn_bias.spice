@@ -2,6 +2,8 @@
 
 .subckt skarn_bias vbp vbn vcp vcn vcm hold holdb en enb avdd avss
 
+* npn13G2 at selft=0, as in skarn_core
+
 * delta-vbe core
 * xrd2 drops the xq2 collector to about one vbe, so no nmos cascode is needed;
 * xmsw2 opens that path when off, since vbp then sits at avdd, and the kick
@@ -12,8 +14,8 @@ xmsw1 q1drop enb q1top avdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.2p ad=1.2p ps=8.6
 xmsw2 q2drop enb vbp avdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u             $ under 70 mV across it at Iu
 xrd1 q1drop base avss rppd w=0.5u l=154u                                                            $ matches xrd2, evens out the vsd of xmp1 and xmp2
 xrd2 q2drop collector avss rppd w=0.5u l=154u                                                       $ 80 kohm, its ptat drop tracks vbp and leaves xq2 vce near 0.7 V
-xq1 base base avss avss npn13G2 Nx=1                                                                $ unit emitter
-xq2 collector base emitter avss npn13G2 Nx=8                                                        $ area ratio 8, ln(8)*vt across xr1
+xq1 base base avss avss npn13G2 Nx=1 selft=0                                                                $ unit emitter
+xq2 collector base emitter avss npn13G2 Nx=8 selft=0                                                        $ area ratio 8, ln(8)*vt across xr1
 xr1 emitter avss avss rppd w=1u l=21.2u                                                             $ 5.4 kohm for Iu = 10 uA at typical
 
 * start-up
@@ -39,7 +41,7 @@ xmn5 vcp vbn avss avss sg13_hv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.
 xmp6 refsource vbp avdd avdd sg13_hv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u          $ Iu
 xmp7 ref vcp refsource avdd sg13_hv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u           $ cascode against avdd
 xr2 ref refdiode avss rppd w=1u l=129.7u                                                            $ ptat drop, ratio to xr1 sets the temperature slope
-xq3 refdiode refdiode avss avss npn13G2 Nx=1                                                        $ vbe at Iu
+xq3 refdiode refdiode avss avss npn13G2 Nx=1 selft=0                                                        $ vbe at Iu
 
 * vcm buffer input stage
 xmt tail vbn avss avss sg13_hv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u                  $ Iu tail, near the triode edge at slow, which only trims gm

@@ -1,5 +1,7 @@
 * skarn_core
 * sub-blocks: skarn_inbuf, skarn_gain1, skarn_gain2, skarn_outstage, skarn_comp, skarn_rmnet (spice/core)
+* every npn13G2 here and in skarn_bias runs with selft=0: the kit's self-heating network returns nan
+* in ngspice at zero current and in overload, which stopped operating points and transients
 
 .subckt skarn_core inp inn outp outn fbp fbn vbp vbn vcp vcn vcm hold holdb clamp clampb avdd avss
 

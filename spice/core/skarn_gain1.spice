@@ -5,13 +5,13 @@
 * pair bias
 * the divider from vcm holds the tail near 0.5 V at every corner; a drop made by the bias current alone ran 0.43 to 0.65 V
 xmba vba vbp avdd avdd sg13_hv_pmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u      $ 0.25 Iu
-xqba vba vba dropba avss npn13G2 Nx=1                                                    $ tracks the vbe of q9
+xqba vba vba dropba avss npn13G2 Nx=1 selft=0                                                    $ tracks the vbe of q9
 xrbt vcm dropba avss rppd w=0.5u l=192u                                                  $ 99 kOhm, flat part of the tail voltage
 xrbb dropba avss avss rppd w=0.5u l=130u                                                 $ 67 kOhm, 40 kOhm with xrbt for the bias-current part
 
 * pair
-xq9 b a tail avss npn13G2 Nx=1                                                           $ 4 Iu, one emitter keeps node a light
-xq10 bn an tail avss npn13G2 Nx=1                                                        $ 4 Iu, one emitter keeps node an light
+xq9 b a tail avss npn13G2 Nx=1 selft=0                                                           $ 4 Iu, one emitter keeps node a light
+xq10 bn an tail avss npn13G2 Nx=1 selft=0                                                        $ 4 Iu, one emitter keeps node an light
 xmt tail vbn avss avss sg13_hv_nmos w=16u l=1u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u   $ 8 Iu
 xm9 b cmr supply avdd sg13_hv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u     $ 2x m11
 xm10 bn cmr supply avdd sg13_hv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u   $ 2x m11
@@ -25,8 +25,8 @@ xcs1 b sense cap_cmim w=8u l=8u                                                 
 xcs2 bn sense cap_cmim w=8u l=8u                                                         $ 100 fF, four times the sense node load
 
 * common-mode amplifier
-xq11 other sense degsense avss npn13G2 Nx=1                                              $ 2 Iu
-xq12 cmo refbase degref avss npn13G2 Nx=1                                                $ 2 Iu
+xq11 other sense degsense avss npn13G2 Nx=1 selft=0                                              $ 2 Iu
+xq12 cmo refbase degref avss npn13G2 Nx=1 selft=0                                                $ 2 Iu
 xrref vrb refbase avss rppd w=0.5u l=240u                                                $ 125 kOhm matches the sense resistors' base-current drop
 xrd11 degsense cmtail avss rppd w=1u l=3.5u                                              $ 1 kOhm cuts the loop crossing for phase margin
 xrd12 degref cmtail avss rppd w=1u l=3.5u                                                $ 1 kOhm cuts the loop crossing for phase margin
@@ -39,6 +39,12 @@ xmbl11 bleedcmo vbn avss avss sg13_hv_nmos w=2u l=1.7u ng=1 as=0.6p ad=0.6p ps=4
 xmcb11 cmo vcn bleedcmo avss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u      $ same density as the b bleed cascode
 xmbl12 bleedother vbn avss avss sg13_hv_nmos w=2u l=1.7u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u   $ same as xmbl11
 xmcb12 other vcn bleedother avss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ same as xmcb11
+
+* wake clamps
+* q11 and q12 stay off for some 20 ns after the hold, until vrb and b, bn come up, and the bleeds
+* alone let cmo and other float up to 1.7 V over emitters at 0 V; these hold both within a vth of sense
+xmwk11 avss sense cmo cmo sg13_hv_pmos w=6u l=0.5u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u       $ small gate keeps sense light; well on the source, as the body effect from avdd starved it
+xmwk12 avss sense other other sg13_hv_pmos w=6u l=0.5u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u   $ same as xmwk11
 
 * twice the cmo bleed on b and bn keeps the load-to-diode ratio exact
 xmblb bleedb vbn avss avss sg13_hv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u          $ 1 Iu

@@ -18,10 +18,14 @@ xm23 d23 in rail avdd sg13_hv_pmos w=40u l=0.45u ng=4 as=12p ad=12p ps=82.4u pd=
 xm23c outp vcp d23 avdd sg13_hv_pmos w=40u l=0.45u ng=4 as=12p ad=12p ps=82.4u pd=82.4u  $ output cascode, wide for 0.7 V headroom at peak
 
 * copy of q15p from outp, copy of q15n from outn
-xq26 e26 yp avss avss npn13G2 Nx=2                                                      $ same as q15p
+xq26 e26 yp avss avss npn13G2 Nx=2 selft=0                                                      $ same as q15p
 xm26 outp vcn e26 avss sg13_hv_nmos w=40u l=0.5u ng=4 as=12p ad=12p ps=82.4u pd=82.4u   $ cascode, wide for 0.65 V room at peak
-xq27 e27 yn avss avss npn13G2 Nx=2                                                      $ same as q15n
+xq27 e27 yn avss avss npn13G2 Nx=2 selft=0                                                      $ same as q15n
 xm27 outn vcn e27 avss sg13_hv_nmos w=40u l=0.5u ng=4 as=12p ad=12p ps=82.4u pd=82.4u   $ cascode, wide for 0.65 V room at peak
+
+* the copies' collectors float when the cascodes are off; hold them in off
+xmse26 e26 enb avss avss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u         $ leakage only
+xmse27 e27 enb avss avss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u         $ leakage only
 
 * offset sources
 xmop sop vbp avdd avdd sg13_hv_pmos w=72u l=1u ng=6 as=21.6p ad=21.6p ps=147.6u pd=147.6u  $ ib3 = 9 Iu

@@ -1,0 +1,115 @@
+skarn-sense datasheet
+=====================
+
+skarn-sense is a fully differential current-to-voltage channel for the current-mode loop of
+a multiphase buck, built as a hard macro on IHP SG13G2. It converts the differential
+replica-FET current of one phase into a differential voltage with a transimpedance of
+2 kOhm, Vod = -Rf (Iinp - Iinn), and powers down between load bursts under the control of
+its own wake sequencer.
+
+The core is a bipolar current-mode operational amplifier in an Rm configuration, after
+Safari and Azhari, "A High Performance Fully Differential Pure Current Mode Operational
+Amplifier and Its Applications" (sections 2 and 4.2). Each output returns to the input pin
+of the same side through Rf (rppd, 1.99 kOhm) shunted by Cf (cap_cmim, 1.0 pF), so that
+Vo = -Rf Iin Ai / (1 + Ai) and the input impedance is Rin / (1 + Ai).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Description
+   * - avdd, avss
+     - supply
+     - 2.375 to 2.625 V
+     - analog supply and ground (substrate)
+   * - dvdd, dvss
+     - supply
+     - 1.08 to 1.32 V
+     - logic supply and ground
+   * - inp, inn
+     - analog in
+     - avdd
+     - current inputs, held at vcm (1.16 V) when on, tied to avss when off
+   * - outp, outn
+     - analog out
+     - avdd
+     - differential output, common mode at vcm, 1 pF load each
+   * - clk
+     - in
+     - dvdd
+     - 20 MHz clock
+   * - rst_n
+     - in
+     - dvdd
+     - asynchronous reset, active low
+   * - en
+     - in
+     - dvdd
+     - enable request, asynchronous to clk
+   * - ready
+     - out
+     - dvdd
+     - output valid
+
+Operation
+---------
+
+In normal operation the input pins sit at vcm, a buffered Vbe plus PTAT reference of
+1.16 V, and the differential input current flows through Rf to the outputs. The input
+buffer holds each pin with a common-base npn13G2 whose collector drives a shunt npn13G2
+(negative feedback, Rin = (1/gm1)/(1 + beta)). Its side currents are copied at one eighth to
+the nodes a and an through cross-coupled npn and PMOS mirrors, which cancel the common-mode
+current. The first stage is an npn pair driven at its bases, with a resistive-sense
+common-mode loop that holds its outputs b and bn at the class-AB stage's reference. The
+class-AB stage drives its gain transistors from flipped voltage followers, so its peak
+current is not limited by its 9 Iu bias. The output stage sums a PMOS cascode copy of one
+side with an npn copy of the other, behind NMOS cascodes, which cancels the stage's
+common-mode current and leaves the output common mode to follow the input pins through Rf.
+The loop is compensated by two nested Miller networks (cap_cmim with rsil nulling
+resistors), from b to the outputs and from a to the opposite outputs.
+
+All currents come from a constant-gm (Delta-Vbe over R) bias with a unit current of 10 uA at
+typical. It scales by about 0.71 at slow and 1.4 at fast.
+
+Power-down and wake
+-------------------
+
+The sequencer synchronises en with two flops and runs OFF, WAKE (20 cycles), SETTLE
+(6 cycles) and ON. Its registered outputs bias_en, clamp and ready change on one clock edge.
+In OFF every bias line sits at its off rail, the output clamp shorts outp to outn and each
+pin is tied to avss by an sg13_hv NMOS. Switches in the core hold every npn13G2 collector
+that feeds a PMOS mirror, and the nodes b and bn, at avss, with the mirror sources opened.
+These switches and the pin ties are released by a hold signal from skarn_bias once vcm has
+passed about 0.85 V, not by bias_en, so that no collector is lifted before the mirrors and
+cascodes are biased.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event after the en edge
+     - Time at typical
+   * - bias_en
+     - 120 ns (two synchroniser flops and the state register)
+   * - clamp released
+     - 1.12 us
+   * - ready
+     - 1.42 us
+
+Characteristics
+---------------
+
+CHARACTERISTICS_TABLE
+
+Limitations
+-----------
+
+- Every npn13G2 is simulated with selft=0, because the kit's self-heating network returns
+  NaN in ngspice at zero current and in overload. The hottest device dissipates about
+  0.3 mW, about 3 K of self-heating.
+- The figures come from the schematic with estimated wire loads. The core is not drawn yet.
+- The untrimmed offset is large; see the offset row.

@@ -1,0 +1,77 @@
+# skarn-sense
+
+skarn-sense is a hard macro on IHP SG13G2: one fully differential current-to-voltage channel
+for the current-mode loop of a multiphase buck. It turns the differential replica-FET current
+of a phase (up to +-400 uA, +-200 uA per pin) into a differential voltage with a
+transimpedance of 2 kOhm,
+
+    Vod = Voutp - Voutn = -Rf * (Iinp - Iinn),   Rf = 1.99 kOhm (rppd)
+
+over more than 40 MHz, and powers down between load bursts. Its core is a bipolar
+current-mode operational amplifier (COA) wired as an Rm amplifier: a negative-feedback input
+current buffer on npn13G2, an npn pair with resistive-sense common-mode feedback, a class-AB
+current gain stage biased by flipped voltage followers, and a cascode output stage with
+sg13_hv PMOS mirrors that cancels the common-mode current of the stage before it. A
+constant-gm bias, level shifters and a SystemVerilog wake sequencer complete the channel.
+
+## Block diagram
+
+```
+              avdd 2.375..2.625 V                               dvdd 1.2 V
+                     |                                              |
+   clk, rst_n, en -->|------------------------------------> skarn_seq (sg13g2_stdcell)
+                     |                                  bias_en |  clamp |   ready --> ready
+                     |                                   skarn_ls    skarn_ls
+                     |                                      |            |
+                 skarn_bias: constant-gm core, vcm 1.16 V, hold         |
+                     | vbp vbn vcp vcn vcm hold                         |
+   inp --+--------[ skarn_inbuf ]--a--[ skarn_gain1 ]--b--[ skarn_gain2 ]--[ skarn_outstage ]--+--> outp
+         |           input buffer      pair + CMFB         class-AB, FVF      cascode mirrors   |
+   inn --+                 nested Miller compensation: skarn_comp                    clamp ----+--> outn
+         |                                                                                      |
+         +---------------------- Rf 1.99 kOhm || Cf 1.0 pF per side (skarn_rmnet) -------------+
+```
+
+skarn_core holds the COA, the feedback network, the output clamp and the pin ties (files in
+spice/core). skarn_afe adds skarn_bias and the level shifters, with the control inputs as ports,
+and skarn_channel adds the sequencer. The benches include those two levels.
+
+## Results
+
+Figures from the schematic (no layout is drawn yet), from the sign-off run of this commit:
+`signoff run signoff/skarn.toml`, whose table is build/signoff/skarn/spec/table.md. Slow is
+ss, wcs passives and HBT, 2.375 V, -40 C; fast is ff, bcs, 2.625 V, 105 C.
+
+RESULTS_TABLE
+
+Rows that are not met yet, and every part that is not built yet, are listed in signoff/pending
+with their figures and reasons.
+
+## Use
+
+On a fresh machine with the IHP SG13G2 kit under $PDK_ROOT:
+
+    make channel      # builds the sequencer netlist and runs the channel at the typical corner
+    make test         # the measurement tests, then `signoff run` on every configuration in signoff/
+
+`make` alone builds everything that the benches include: the sequencer synthesised by Yosys
+to sg13g2_stdcell and written as a SPICE subcircuit (build/skarn_seq), the Vce probe lists of
+the transient benches (build/probes) and the operating-point hints of the skarn_afe benches
+(build/nodeset.inc, from the startup bench at each corner).
+
+The project needs `signoff`, the sign-off command of this machine, with ngspice 45, Yosys
+(read_slang built in), Tcl 8.6 and the IHP SG13G2 kit. Only a run whose last line reads
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| spice/ | hand-written subcircuits: skarn_bias, skarn_ls, skarn_core, skarn_afe, skarn_channel |
+| spice/core/ | the sub-blocks of skarn_core |
+| rtl/ | skarn_seq.sv, the wake sequencer |
+| benches/ | ngspice decks, their Tcl post scripts and the measurement library (measure.tcl) |
+| scripts/ | synthesis (synth_seq.tcl), gate netlist to SPICE (blif2spice.tcl), Vce probe lists (vce_probes.tcl), nodesets (nodesets.tcl) |
+| signoff/ | skarn.toml, the locked limits (skarn.limits.toml) and the pending list |
+| tests/ | tests/run.tcl for the measurement code, tests/faults for planted faults |
+| doc/ | datasheet, design review, design failures |

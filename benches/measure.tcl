@@ -36,6 +36,38 @@ proc measure::read_table {path {columns 0}} {
   return $rows
 }
 
+# a two-column record up to a time, and the mean of its values from another time on
+proc measure::record {path from {until 1e99}} {
+  set times {}
+  set values {}
+  set sum 0.0
+  set count 0
+  foreach row [read_table $path 2] {
+    lassign $row t value
+    if {$t > $until} { break }
+    lappend times $t
+    lappend values $value
+    if {$t >= $from} {
+      set sum [expr {$sum + $value}]
+      incr count
+    }
+  }
+  if {$count == 0} { fail "$path ends before $from s" }
+  return [list $times $values [expr {$sum / $count}]]
+}
+
+# settling from an edge and its margin to the ready edge printed in the log, then the highest Vce
+proc measure::wake_figures {record_path log_path edge from {until 1e99}} {
+  lassign [record $record_path $from $until] times values final
+  set settle [expr {[settle_time $times $values $edge $final 0.01] * 1e6}]
+  set ready [dict get [log_figures $log_path ready_us] ready_us]
+  puts [format "settle_us = %.4f" $settle]
+  puts [format "ready_margin_us = %.4f" [expr {$ready - $settle}]]
+  lassign [worst_max [log_figures $log_path vcemax_*]] device vce
+  puts "vce_max_device: $device"
+  puts [format "vce_max_v = %.4f" $vce]
+}
+
 # figures printed as "name = value" in an ngspice log
 proc measure::log_figures {path pattern} {
   if {![file readable $path]} { fail "no file $path" }

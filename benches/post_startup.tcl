@@ -1,22 +1,7 @@
 # post script of the startup bench: time from bias_en until the analog supply current is within 5 % of final
 source [file join [file dirname [info script]] measure.tcl]
 
-set rows [measure::read_table [file join $env(SIGNOFF_DIR) startup_iavdd.txt] 2]
-set times {}
-set values {}
-set sum 0.0
-set count 0
-foreach row $rows {
-  lassign $row t value
-  lappend times $t
-  lappend values $value
-  if {$t >= 1.9e-6} {
-    set sum [expr {$sum + $value}]
-    incr count
-  }
-}
-if {$count == 0} { measure::fail "the record ends before 1.9 us" }
-set final [expr {$sum / $count}]
+lassign [measure::record [file join $env(SIGNOFF_DIR) startup_iavdd.txt] 1.9e-6] times values final
 
 # a bias that never starts leaves the supply near its off current; the figure is then the whole record
 if {$final < 100e-6} {

@@ -103,7 +103,11 @@ cascodes are biased.
 Characteristics
 ---------------
 
-CHARACTERISTICS_TABLE
+The characteristics are those of the README's results table, from the schematic with
+estimated wire loads, in the sign-off run of the same commit. In short: transimpedance
+1.991 kOhm at typical (1.821 to 2.169 kOhm over the corners), bandwidth 50.8 to 67.0 MHz
+without peaking, THD -87.6 dB or better at 1 MHz and full scale, dynamic range 62.9 dB or
+more, 4.2 mW at typical and 18 nA in power-down at the fast corner.
 
 Limitations
 -----------
@@ -112,4 +116,4 @@ Limitations
   NaN in ngspice at zero current and in overload. The hottest device dissipates about
   0.3 mW, about 3 K of self-heating.
 - The figures come from the schematic with estimated wire loads. The core is not drawn yet.
-- The untrimmed offset is large; see the offset row.
+- The untrimmed offset is large, 39.5 uA sigma at typical.

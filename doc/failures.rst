@@ -96,3 +96,13 @@ With 200 uA already in each pin while both supplies ramp from zero in 50 ns, the
 before the pin ties could close, and q2 of the input buffer reached 1.50 V of Vce at slow.
 The benches now switch the inputs on 100 ns after the supplies; the case with current
 flowing during power-up is on the pending list.
+
+Timestep failures in the bias core
+----------------------------------
+
+Transients at slow stopped with "timestep too small" on the diode of the bias core (xq1)
+at instants with nothing special in the bias, in the channel bench after the hold was
+released and once at typical in the wake bench. The core's loop had only device
+capacitance on its two high-impedance nodes. 0.1 pF of cap_cmim on the base line and on the
+collector of the larger transistor slows its fastest mode, and the same runs finished. The
+start-up time at slow stayed at 0.66 us.

@@ -18,6 +18,10 @@ xq1 base base avss avss npn13G2 Nx=1 selft=0                                    
 xq2 collector base emitter avss npn13G2 Nx=8 selft=0                                                        $ area ratio 8, ln(8)*vt across xr1
 xr1 emitter avss avss rppd w=1u l=21.2u                                                             $ 5.4 kohm for Iu = 10 uA at typical
 
+* the core's loop is fast and its nodes light; these set its fastest pole near 100 MHz
+xcbase base avss cap_cmim w=8u l=8u                                                                 $ 0.1 pF
+xccoll collector avss cap_cmim w=8u l=8u                                                            $ 0.1 pF
+
 * start-up
 xms1 kicksource avss avdd avdd sg13_hv_pmos w=0.3u l=40u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u     $ weak pull-up, the only start-up current once running
 xms5 kick enb kicksource avdd sg13_hv_pmos w=0.3u l=0.5u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u     $ small gate keeps the en edge off the kick node

@@ -161,6 +161,10 @@ write_file $scratch/table.txt " 1.0 2.0\n 2.0 4.5\n"
 check read_table {llength [measure::read_table $scratch/table.txt 2]} 2
 write_file $scratch/garbled.txt " 1.0 2.0\n 2.0 x4.5\n"
 check_error read_table_garbled {measure::read_table $scratch/garbled.txt 2} "*not numeric*"
+write_file $scratch/record.txt " 0.0 1.0\n 1.0 3.0\n 2.0 5.0\n 3.0 9.0\n"
+check record_mean_from {lindex [measure::record $scratch/record.txt 1.0] 2} [expr {17.0 / 3}] 1e-12
+check record_mean_window {lindex [measure::record $scratch/record.txt 1.0 2.0] 2} 4.0 1e-12
+check_error record_too_short {measure::record $scratch/record.txt 4.0} "*ends before*"
 check_error read_table_missing {measure::read_table $scratch/none.txt} "*no file*"
 write_file $scratch/run.log "vcemax_q1           =  1.250000e+00 at=  3.100000e-06\nvcemax_q2 = 0.5\nother = 3\n"
 check log_figures {measure::log_figures $scratch/run.log vcemax_*} {vcemax_q1 1.25 vcemax_q2 0.5}

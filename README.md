@@ -38,11 +38,30 @@ and skarn_channel adds the sequencer. The benches include those two levels.
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet), from the sign-off run of this commit:
+Figures from the schematic (no layout is drawn yet), from the sign-off run of this commit (run before the commit, outside CI, on this machine):
 `signoff run signoff/skarn.toml`, whose table is build/signoff/skarn/spec/table.md. Slow is
 ss, wcs passives and HBT, 2.375 V, -40 C; fast is ff, bcs, 2.625 V, 105 C.
 
-RESULTS_TABLE
+| Row | Limit | Slow | Typical | Fast |
+|---|---|---|---|---|
+| -3 dB transimpedance bandwidth (ac) | >= 40 MHz | 50.8 | 56.3 | 67.0 |
+| THD, 1 MHz, 400 uA peak (thd) | <= -50 dB | -87.6 | -97.9 | -104.6 |
+| dynamic range, 1 kHz to 20 MHz (noise) | >= 60 dB | 65.8 | 64.3 | 62.9 |
+| active power (channel) | <= 6 mW | | 4.20 | |
+| settling to 1 % after en, 200 uA (channel) | <= 2 us | 1.20 | 1.19 | 1.13 |
+| READY after en (channel) | <= 2 us | 1.42 | 1.42 | 1.42 |
+| READY after settling (channel, project row) | >= 0 us | 0.22 | 0.23 | 0.29 |
+| power-down current (power_down) | <= 2 uA | | | 0.018 |
+| highest npn13G2 Vce, wake and power-down (channel) | <= 1.5 V | 1.15 | | 1.18 |
+| transimpedance, +-400 uA (channel) | 1.94 to 2.06 kOhm at tt, 1.76 to 2.24 | 2.169 | 1.991 | 1.821 |
+| differential loop phase margin (stability) | >= 45 deg | 65.8 | | 71.0 |
+| common-mode loop phase margin, worst (stability) | >= 45 deg | 53.2 | | 49.6 |
+| input buffer loop phase margin (stability, project row) | >= 45 deg | 52.9 | | 48.7 |
+| bias start-up (startup) | <= 1 us | 0.66 | 0.45 | 0.34 |
+| offset sigma, 20 samples (offset, stretch) | <= 2 uA | | 39.5 (missed) | |
+
+Empty cells are in build/signoff/skarn/spec/values.csv of the run; the full table, with every
+project row, is spec/table.md there. The model, logic and flow rows are not built yet.
 
 Rows that are not met yet, and every part that is not built yet, are listed in signoff/pending
 with their figures and reasons.

@@ -8,6 +8,7 @@ vdvdd dvdd 0 pwl(0 0 50n {dvdd})
 * 20 MHz clock from a pad driver, reset released at 0.2 us, en from 0.5 to 5.0 us
 vclk clkpad 0 pulse(0 {dvdd} 20n 0.2n 0.2n 24.8n 50n)
 rclk clkpad clk 50
+cclk clk 0 0.5p
 vrst rst_n 0 pwl(0 0 200n 0 201n {dvdd})
 ven en 0 pwl(0 0 500n 0 501n {dvdd} 5u {dvdd} 5.001u 0)
 

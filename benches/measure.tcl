@@ -241,3 +241,42 @@ proc measure::phase_margin {frequencies gains} {
   if {$worst eq ""} { fail "the loop gain does not fall through unity inside the record" }
   return [list $worst $crossing]
 }
+
+# first time after start at which the record crosses a level, interpolated
+proc measure::crossing_time {times values start level} {
+  set previous_t ""
+  foreach t $times value $values {
+    if {$t < $start} { continue }
+    if {$previous_t ne "" && ($previous_value - $level) * ($value - $level) <= 0 && $value != $previous_value} {
+      return [expr {$previous_t + ($level - $previous_value) * ($t - $previous_t) / ($value - $previous_value)}]
+    }
+    set previous_t $t
+    set previous_value $value
+  }
+  fail "the record never crosses $level after $start s"
+}
+
+# slew rate of a step between its 10 % and 90 % points, in V/s, positive for either sign
+proc measure::slew_rate {times values start initial final} {
+  set swing [expr {$final - $initial}]
+  if {$swing == 0} { fail "a step needs a final value other than its initial one" }
+  set t10 [crossing_time $times $values $start [expr {$initial + 0.1 * $swing}]]
+  set t90 [crossing_time $times $values $t10 [expr {$initial + 0.9 * $swing}]]
+  if {$t90 <= $t10} { fail "the step has no rise time" }
+  return [expr {0.8 * abs($swing) / ($t90 - $t10)}]
+}
+
+# overshoot beyond the final value in the direction of the step, in percent of the step
+proc measure::overshoot_pct {times values start until initial final} {
+  set swing [expr {$final - $initial}]
+  if {$swing == 0} { fail "a step needs a final value other than its initial one" }
+  set peak 0.0
+  set seen 0
+  foreach t $times value $values {
+    if {$t < $start || $t > $until} { continue }
+    set peak [expr {max($peak, ($value - $final) / $swing)}]
+    incr seen
+  }
+  if {$seen < 2} { fail "no samples between $start and $until s" }
+  return [expr {100.0 * $peak}]
+}

@@ -6,6 +6,7 @@ vavdd avdd 0 pwl(0 0 50n {vdd})
 vdvdd dvdd 0 pwl(0 0 50n {dvdd})
 vclk clkpad 0 pulse(0 {dvdd} 20n 0.2n 0.2n 24.8n 50n)
 rclk clkpad clk 50
+cclk clk 0 0.5p
 vrst rst_n 0 pwl(0 0 200n 0 201n {dvdd})
 ven en 0 0
 

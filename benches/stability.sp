@@ -30,8 +30,9 @@ icmfb 0 cm dc 0 ac 0
 .subckt skarn_afe_probe inp inn outp outn fbp fbn bias_en clamp avdd avss dvdd dvss
 xlsbias bias_en en enb dvdd dvss avdd avss skarn_ls
 xlsclamp clamp clampa clampb dvdd dvss avdd avss skarn_ls
-xbias vbp vbn vcp vcn vcm hold holdb en enb avdd avss skarn_bias
+xbias vbp vbn vcp vcn vcm hold holdb en enb clampa avdd avss skarn_bias
 xcore inp inn outp outn fbp fbn vbp vbn vcp vcn vcm hold holdb clampa clampb avdd avss skarn_core_probe
+xpintie inp inn holdb avss skarn_pintie
 xwvbp vbp avss cparasitic c=20f
 xwvbn vbn avss cparasitic c=20f
 xwvcp vcp avss cparasitic c=15f

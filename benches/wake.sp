@@ -1,4 +1,4 @@
-skarn-sense wake: power-up in off, then en with a full-scale input already on the pins
+skarn-sense wake: power-up in off, en with a full-scale input already on the pins, then power-down at full scale
 .include ../spice/skarn_afe.spice
 .include ../spice/skarn_channel.spice
 
@@ -9,8 +9,9 @@ vavdd avdd 0 pwl(0 0 50n {vdd})
 vdvdd dvdd 0 pwl(0 0 50n {dvdd})
 vclk clkpad 0 pulse(0 {dvdd} 20n 0.2n 0.2n 24.8n 50n)
 rclk clkpad clk 50
+cclk clk 0 0.5p
 vrst rst_n 0 pwl(0 0 200n 0 201n {dvdd})
-ven en 0 pwl(0 0 500n 0 501n {dvdd})
+ven en 0 pwl(0 0 500n 0 501n {dvdd} 2.8u {dvdd} 2.801u 0)
 
 * inputs on once the supplies are up
 iinp 0 inp pwl(0 0 100n 0 110n {iwake})
@@ -27,15 +28,27 @@ xdut inp inn outp outn clk rst_n en ready avdd 0 dvdd 0 skarn_channel
 
 .option method=gear
 .control
-save outp outn ready
+save outp outn ready xdut.clamp
 .include ../build/probes/channel.save.inc
 * supplies ramp from zero, so the run starts from no operating point
-tran 2n 2.8u 0 5n uic
+tran 2n 3.2u 0 5n uic
 let vod = v(outp) - v(outn)
+let vod_abs = abs(vod)
 wrdata wake_vod.txt vod
 meas tran t_ready when v(ready)=0.6 rise=1
 let ready_us = t_ready * 1e6 - 0.5005
 print ready_us
+
+* the clamp while the core is held, up to its release, and again after the power-down edge
+meas tran t_release when v(xdut.clamp)=0.6 fall=1
+let clamped_until = t_release - 2e-9
+meas tran vod_clamped_max max vod_abs from=0.7u to=$&clamped_until
+meas tran t_close when v(xdut.clamp)=0.6 rise=1 td=2.8u
+let reclamped_from = t_close + 100e-9
+meas tran vod_reclamped_max max vod_abs from=$&reclamped_from to=3.2u
+let vod_clamped_mv = vod_clamped_max * 1e3
+let vod_off_mv = vod_reclamped_max * 1e3
+print vod_clamped_mv vod_off_mv
 .include ../build/probes/channel.meas.inc
 .endc
 .end

@@ -106,3 +106,38 @@ released and once at typical in the wake bench. The core's loop had only device
 capacitance on its two high-impedance nodes. 0.1 pF of cap_cmim on the base line and on the
 collector of the larger transistor slows its fastest mode, and the same runs finished. The
 start-up time at slow stayed at 0.66 us.
+
+Timestep failure at a counting edge after the hold change
+---------------------------------------------------------
+
+Once the core's hold followed the clamp line as well, the channel transient at typical stopped
+with "timestep too small" at 1.57 us, on node clk, at an ordinary counting edge in WAKE with
+nothing else moving. It is the edge that had stopped the fast corner before trtol was lowered.
+The clock reached the buffer through 50 ohm onto a bare gate, a time constant of well under a
+picosecond. A hand-run copy of the deck went through with 0.2 pF or 0.5 pF on clk, and also with a
+1 ns step limit or reltol of 1e-3. The benches now load clk with 0.5 pF, the capacitance of a
+pad and a clock line, and keep reltol and the step limit as they were.
+
+Overshoot after slewing on a full-scale step
+--------------------------------------------
+
+A full-scale step with 2 ns edges slewed at 26 V/us at typical and overshot by 41.5 %. During
+the slew the buffer copies drove nodes a and an 1.7 V apart, although the first pair steers
+fully at about 0.1 V, and the loop overshot while that difference unwound. Four hand-run
+variants of the step bench at typical were compared: two npn13G2 diodes in anti-parallel across
+a and an (24.1 %), two such diodes in series each way (37.1 %), two diode-connected sg13_hv NMOS
+(27.7 %), and the diode pair with twice the first stage's tail current (49.7 V/us but 46.0 %).
+The single diode pair is in skarn_gain1. It holds a - an near 0.8 V and left the stability
+margins and the bandwidth unchanged. The rest of the overshoot comes from the Miller integrators
+themselves and is recorded by the step bench.
+
+Pin current during a fast power-up
+----------------------------------
+
+With +200 uA in each pin while both supplies rose from zero in 50 ns, the pins rode up to
+1.56 V through q2 and the output junctions, since the pin ties have no gate drive without avdd,
+and q2 of the input buffer reached 1.56 V of Vce at slow. skarn_pintie now ties each pin
+with an NMOS whose gate is pulled up from the pin itself (408 kohm of rhigh) and held off by
+the running bias. Its gate first lagged the pin through the resistor and held the pin only
+to 1.51 V. 40 fF of cap_cmim from pin to gate lets the gate follow a fast pin, and the run
+then gave 1.17 V on the pins.

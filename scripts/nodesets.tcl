@@ -39,10 +39,15 @@ foreach node [lsort [dict keys $typical]] {
   set t [dict get $typical $node]
   set ds [expr {[dict get $slow $node] - $t}]
   set df [expr {[dict get $fast $node] - $t}]
-  if {abs($ds) < 1e-3 && abs($df) < 1e-3} {
-    lappend lines [format ".nodeset v(%s)=%.4g" $node $t]
-  } else {
-    lappend lines [format ".nodeset v(%s)={%.4g + nodeset_slow * %.4g + nodeset_fast * %.4g}" $node $t $ds $df]
+  # an extracted skarn_core is flat inside (xinbuf.a becomes xinbuf_a), so its inner nodes get both names
+  set names [list $node]
+  if {[regexp {^(xdut\.xcore\.)([^.]+\..+)$} $node -> prefix rest]} { lappend names "$prefix[string map {. _} $rest]" }
+  foreach name $names {
+    if {abs($ds) < 1e-3 && abs($df) < 1e-3} {
+      lappend lines [format ".nodeset v(%s)=%.4g" $name $t]
+    } else {
+      lappend lines [format ".nodeset v(%s)={%.4g + nodeset_slow * %.4g + nodeset_fast * %.4g}" $name $t $ds $df]
+    }
   }
 }
 set channel [open $out_path w]

@@ -5,10 +5,11 @@
 xlsbias bias_en en enb dvdd dvss avdd avss skarn_ls
 xlsclamp clamp clampa clampb dvdd dvss avdd avss skarn_ls
 
-xbias vbp vbn vcp vcn vcm hold holdb en enb avdd avss skarn_bias
+xbias vbp vbn vcp vcn vcm hold holdb en enb clampa avdd avss skarn_bias
 
 * the core's output and the far end of its feedback network are joined here
 xcore inp inn outp outn outp outn vbp vbn vcp vcn vcm hold holdb clampa clampb avdd avss skarn_core
+xpintie inp inn holdb avss skarn_pintie
 
 * estimated wire loads, bias lines across the core
 xwvbp vbp avss cparasitic c=20f

@@ -1,6 +1,6 @@
 * skarn_bias
 
-.subckt skarn_bias vbp vbn vcp vcn vcm hold holdb en enb avdd avss
+.subckt skarn_bias vbp vbn vcp vcn vcm hold holdb en enb clamp avdd avss
 
 * npn13G2 at selft=0, as in skarn_core
 
@@ -89,14 +89,16 @@ xmoff9 nbias enb avss avss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u
 xmoff10 collector enb avss avss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u       $ small, leakage only
 xmoff11 base enb avss avss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u            $ small, leakage only
 
-* hold for the core's switches and pin ties, released once vcm is up
-* the core's collector pull-downs and pin ties follow the bias, not bias_en, so no npn13G2 collector
-* is lifted while the mirrors and cascodes are still coming up
+* hold for the core's drive, switches and pin ties
+* the hold is asserted while vcm is not yet up or the clamp line is high, so the clamp never holds
+* outputs that the core still drives, and ties, drive and clamp release on the clamp's one edge
 xmdetp det vbp avdd avdd sg13_hv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u            $ half Iu load
 xmdetn det vcm avss avss sg13_hv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u             $ outruns the load once vcm passes about 0.85 V
 xmdetoff det en avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u         $ holds in off
-xmh1p holdb det avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u          $ first inverter
-xmh1n holdb det avss avss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u          $ first inverter
+xmh1p norhigh det avdd avdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u       $ nor of det and clamp, series pair at twice the inverter width
+xmh1c holdb clamp norhigh avdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u     $ second of the series pair
+xmh1n holdb det avss avss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u          $ first inverter width
+xmh1m holdb clamp avss avss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u        $ clamp asserts the hold at once
 xmh2p hold holdb avdd avdd sg13_hv_pmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u             $ weak, so the core is released over some 10 ns
 xmh2n hold holdb avss avss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u          $ weak, so the core is released over some 10 ns
 

@@ -88,6 +88,34 @@ check settle_late_excursion {measure::settle_time $times $late 0.2e-6 0.8 0.01} 
 check_error settle_never {measure::settle_time $times $rising 0.2e-6 2.0 0.01} "*never settles*"
 check_error settle_zero_final {measure::settle_time $times $rising 0.2e-6 0.0 0.01} "*other than zero*"
 
+# second-order step, 20 % overshoot, and a ramp of known slew, either sign
+set zeta [expr {-log(0.2) / sqrt(acos(-1) ** 2 + log(0.2) ** 2)}]
+set omega [expr {2 * acos(-1) * 20e6}]
+set damped [expr {$omega * sqrt(1 - $zeta ** 2)}]
+set times {}
+set down {}
+set up {}
+set ramp {}
+for {set n 0} {$n <= 4000} {incr n} {
+  set t [expr {$n * 0.5e-9}]
+  lappend times $t
+  set s [expr {$t - 0.1e-6}]
+  set unit [expr {$s <= 0 ? 0.0 : 1.0 - exp(-$zeta * $omega * $s) * (cos($damped * $s) + $zeta / sqrt(1 - $zeta ** 2) * sin($damped * $s))}]
+  lappend down [expr {0.1 - 0.8 * $unit}]
+  lappend up [expr {0.1 + 0.4 * $unit}]
+  lappend ramp [expr {$s <= 0 ? 0.0 : min(0.8, 20e6 * $s)}]
+}
+check overshoot_falling {measure::overshoot_pct $times $down 0.1e-6 2e-6 0.1 -0.7} 20.0 0.1
+check overshoot_rising {measure::overshoot_pct $times $up 0.1e-6 2e-6 0.1 0.5} 20.0 0.1
+check overshoot_none {measure::overshoot_pct $times $ramp 0.1e-6 2e-6 0.0 0.8} 0.0 1e-9
+check slew_ramp {measure::slew_rate $times $ramp 0.1e-6 0.0 0.8} 20e6 0.2e6
+set falling_ramp {}
+foreach value $ramp { lappend falling_ramp [expr {0.4 - $value}] }
+check slew_falling_ramp {measure::slew_rate $times $falling_ramp 0.1e-6 0.4 -0.4} 20e6 0.2e6
+check_error slew_never_reaches {measure::slew_rate $times $ramp 0.1e-6 0.0 1.6} "*never crosses*"
+check_error overshoot_no_step {measure::overshoot_pct $times $ramp 0.1e-6 2e-6 0.3 0.3} "*other than its initial*"
+check_error overshoot_empty_window {measure::overshoot_pct $times $ramp 3e-6 4e-6 0.0 0.8} "*no samples*"
+
 # Tian probe on a loop of gain a, input impedance zin and output impedance zo
 proc probe_runs {a zin zo} {
   # voltage injection: y = x + 1, (-a y - x) / zo = y / zin
@@ -170,6 +198,67 @@ write_file $scratch/run.log "vcemax_q1           =  1.250000e+00 at=  3.100000e-
 check log_figures {measure::log_figures $scratch/run.log vcemax_*} {vcemax_q1 1.25 vcemax_q2 0.5}
 write_file $scratch/bad.log "vcemax_q1 = nan\n"
 check_error log_figures_garbled {measure::log_figures $scratch/bad.log vcemax_*} "*not a number*"
+
+# the stability bench's own copies of skarn_core and skarn_afe
+proc read_text {path} {
+  set channel [open $path r]
+  set text [read $channel]
+  close $channel
+  return $text
+}
+
+proc instance_lines {text cell} {
+  regsub -all {\n\+} $text " " text
+  set lines {}
+  set inside 0
+  foreach line [split $text "\n"] {
+    regsub {\s\$\s.*$} $line "" line
+    set words [regexp -all -inline {\S+} [string tolower $line]]
+    if {[llength $words] == 0} { continue }
+    if {[lindex $words 0] eq ".subckt"} {
+      set inside [expr {[lindex $words 1] eq [string tolower $cell]}]
+    } elseif {[lindex $words 0] eq ".ends"} {
+      set inside 0
+    } elseif {$inside && [string index [lindex $words 0] 0] eq "x"} {
+      dict set lines [lindex $words 0] [lrange $words 1 end]
+    }
+  }
+  if {[dict size $lines] == 0} { error "no instances of $cell" }
+  return $lines
+}
+
+# differences of a copy against its original, after the copy's joint nets are renamed back
+proc copy_drift {original copy renames} {
+  set drift {}
+  dict for {name words} $copy {
+    set mapped {}
+    foreach word $words {
+      lappend mapped [expr {[dict exists $renames $word] ? [dict get $renames $word] : $word}]
+    }
+    if {![dict exists $original $name]} {
+      lappend drift "$name is not in the original"
+    } elseif {$mapped ne [dict get $original $name]} {
+      lappend drift "$name differs"
+    }
+  }
+  dict for {name words} $original {
+    if {![dict exists $copy $name]} { lappend drift "$name is missing from the copy" }
+  }
+  return $drift
+}
+
+set bench [read_text benches/stability.sp]
+set core_renames {cpr cp cnr cn cmr cm}
+set afe_renames {fbp outp fbn outn skarn_core_probe skarn_core}
+set core_original [instance_lines [read_text spice/skarn_core.spice] skarn_core]
+set afe_original [instance_lines [read_text spice/skarn_afe.spice] skarn_afe]
+check stability_core_copy {copy_drift $core_original [instance_lines $bench skarn_core_probe] $core_renames} {}
+check stability_afe_copy {copy_drift $afe_original [instance_lines $bench skarn_afe_probe] $afe_renames} {}
+set drifted [string map {"xgain2 b bn vrb ip in" "xgain2 b bn vrb in ip"} $bench]
+check stability_copy_swapped_nets {copy_drift $core_original [instance_lines $drifted skarn_core_probe] $core_renames} {{xgain2 differs}}
+set shortened [regsub {\nxcomp [^\n]*} $bench ""]
+check stability_copy_missing_instance {copy_drift $core_original [instance_lines $shortened skarn_core_probe] $core_renames} {{xcomp is missing from the copy}}
+check_error stability_copy_no_subcircuit {instance_lines $bench skarn_absent_probe} "*no instances*"
 
 # gate netlist to SPICE
 set kit [file join $scratch kit.spice]

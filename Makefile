@@ -10,7 +10,7 @@ CORE_GDS  := build/gds/skarn_core.gds
 
 SPICE     := $(wildcard spice/*.spice spice/core/*.spice)
 
-all: seq probes nodesets
+all: seq probes nodesets gds
 
 seq: $(SEQ_BUILD)/skarn_seq.spice
 
@@ -46,17 +46,24 @@ channel: all
 test: all
 	tclsh tests/run.tcl
 	$(PYTHON_EXE) tests/rules_test.py
+	$(MAKE) rules
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+
+gds: $(CORE_GDS)
+
+$(CORE_GDS): layout/skarn_core.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/skarn_core.py $@
 
 # the project's own measurement of LU.b and the wide-metal spacing rules on the drawn core
 rules: $(CORE_GDS)
 	$(PYTHON_EXE) layout/rules.py $(CORE_GDS) skarn_core --check
 
 picture: $(CORE_GDS)
-	$(PYTHON_EXE) layout/picture.py $(CORE_GDS) doc/skarn_core_layout.png
+	$(PYTHON_EXE) layout/picture.py $(CORE_GDS) doc/skarn_core_layout.png --width 500
 
 # runs recorded outside CI (see doc/verification.rst): each block's shortest bench at the crossings of
 # the corners, and the channel with either supply order and with pin current during power-up

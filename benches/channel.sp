@@ -29,8 +29,9 @@ xdut inp inn outp outn clk rst_n en ready avdd 0 dvdd 0 skarn_channel
 .control
 save avdd dvdd outp outn ready vavdd#branch vdvdd#branch inp inn
 .include ../build/probes/channel.save.inc
-* supplies ramp from zero, so the run starts from no operating point
-tran 2n 5.5u 0 5n uic
+* supplies ramp from zero, so the run starts from no operating point; the 1 ns step limit carries
+* the fast corner through the step to -400 uA, where a 5 ns limit stopped on the bias core
+tran 2n 5.5u 0 1n uic
 
 let vod = v(outp) - v(outn)
 wrdata channel_vod.txt vod

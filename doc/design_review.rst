@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reading and hand calculation, and a
-second review of the plan added the cases S1 and S2. The table keeps every case that
-held, what was done about it and the run that covers it. Severity high means that a row
+second review of the plan added the cases S1 and S2. After the first circuit landed, its
+netlists and the plan's new parts were reviewed again (cases D1 to D9). The table keeps every
+case that held, what was done about it and the run that covers it. Severity high means that a row
 fails or the circuit does not work, medium that the margin is gone at a corner.
 
 Project rows are the rows of the project's own configuration (signoff/skarn.toml). All
@@ -112,3 +113,67 @@ figures come from the schematic, from the sign-off run named in the README.
      - skarn_bias makes a hold that is released once vcm passes about 0.85 V; the core's
        switches and the pin ties follow it.
      - vce_max in the wake bench at both polarities of 400 uA.
+   * - D1
+     - While clamped, the running COA drove the clamp (0.31 V across it at slow with -200 uA
+       per pin), the output swung 0.6 V at release, and the slow wakes at +-400 uA stopped
+       in ngspice.
+     - high
+     - The core's hold is the NOR of the bias detector and the clamp line in skarn_bias, so
+       drive, pin ties and clamp release on the clamp's one counted edge. SETTLE_CYCLES is 8,
+       set from the slow wake at full scale.
+     - wake bench at +400 and -400 uA at every corner: wake_vce, ready_after_settle_full_scale
+       and the project row clamped_output (at most 50 mV).
+   * - D2
+     - At power-down the clamp closed in nanoseconds while vbp took some 20 ns to rise, so
+       it fought the COA again at full scale.
+     - medium
+     - The clamp line asserts the core's hold on the same edge.
+     - wake bench, en falling at 2.8 us with +-400 uA: project row powerdown_clamped_output
+       (at most 50 mV from 100 ns after the edge) and wake_vce over the whole run.
+   * - D3
+     - Each npn13G2 instance draws its area with 10 % sigma whatever its Nx, which gave the
+       first cut's 39.5 uA of offset sigma.
+     - medium (stretch row)
+     - The buffer mirror and the pin reference are built of repeated unit instances with
+       emitter resistors, and the PMOS copies are long.
+     - offset row at tt (20 samples) and the project rows offset_slow and offset_fast.
+   * - D4
+     - Emitter degeneration cuts q2's Vce at slow, and q2 saturates in overload.
+     - medium
+     - The degeneration is chosen with q2's headroom in view.
+     - project row q2_headroom (headroom bench at +200 uA per pin) and the step bench's
+       overload rows overload_vce, overload_recovery and peak_drive at every corner.
+   * - D5
+     - With 200 uA in each pin before avdd is up, the pin rode up through q2 and the output
+       junctions, and q2 reached 1.56 V at slow.
+     - high
+     - skarn_pintie ties each pin with an NMOS whose gate is pulled up from the pin itself and
+       held off by the running bias, with 40 fF from pin to gate so that it follows a 50 ns
+       ramp.
+     - supply_order bench with both supplies up in 50 ns and +200 uA per pin: project row
+       powerup_vce at slow; the typical and fast runs are recorded in the verification runs.
+   * - D6
+     - A full-scale step slewed at 26 V/us and overshot by about 40 %, because the inner
+       Miller capacitors and node a wound up.
+     - medium
+     - Anti-parallel npn13G2 diodes across a and an stop the windup near 0.8 V; the model
+       takes the slew as a clipped current into the loop's integrator.
+     - step bench: slew_v_per_us and overshoot_pct at every corner, at both signs.
+   * - D7
+     - Extracted npn13G2 carry the kit's default self-heating, and the extracted netlist is
+       flat, so the schematic's nodesets miss its inner nodes.
+     - low
+     - The nodesets and the Vce probe lists are also written with the flat names.
+     - ac and thd on the extracted core at every corner.
+   * - D8
+     - Split into drawn segments, Rf gains two contact ends a segment.
+     - medium
+     - Rf is drawn as two segments a side whose lengths are recomputed for the ends.
+     - transimpedance rows of the channel bench at every corner, and the crossing runs.
+   * - D9
+     - A tie strap every 40 um leaves 19.5 um to the farthest N+ only if the edge rows also
+       have a strap.
+     - medium
+     - Substrate-tie straps along both edge rows as well as between the device rows.
+     - the project's LU.b measurement (make rules) and the kit's DRC on the drawn core.
+

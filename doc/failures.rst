@@ -141,3 +141,52 @@ with an NMOS whose gate is pulled up from the pin itself (408 kohm of rhigh) and
 the running bias. Its gate first lagged the pin through the resistor and held the pin only
 to 1.51 V. 40 fF of cap_cmim from pin to gate lets the gate follow a fast pin, and the run
 then gave 1.17 V on the pins.
+
+Buffer copies saturated under emitter degeneration
+--------------------------------------------------
+
+With the copy cascodes' gates on vcn, 0.14 V of emitter degeneration left q4 and q5 only
+0.08 V of Vce, and q2 0.13 V, at slow with +200 uA per pin, because the copies' collectors sat
+one Vgs below vcn. The cascode gates now follow cp and cn, and the degeneration is held to about
+0.12 V at typical, which leaves q2 0.151 V at slow.
+
+Pin current error of the q1 source
+----------------------------------
+
+The current of m1 adds straight into the buffer's mirror input, and the kit's length error of
+each MOS instance gave about 1.6 uA of input offset. A longer m1 slowed the bias start-up at slow
+to 1.05 us, since vbp then carries more gate charge. m1 is now eight equal instances.
+
+Buffer loop slowed by the degenerated mirror
+--------------------------------------------
+
+The degenerated mirror cut q2's effective transconductance by about 3.6, the buffer loop fell
+to 100 MHz and the main loop's margin to 50.6 deg at typical. C1 went from 1.55 pF to 0.49 pF,
+which put the buffer loop's crossing back near 260 MHz.
+
+Channel transient at fast with the matched buffer
+-------------------------------------------------
+
+With the matched buffer, the channel bench at fast stopped with "timestep too small" at
+4.038 us, in the step to -400 uA, on the bias core's xq1. A larger C1 did not change it, and a
+1 ns step limit ran through with settling in about 40 ns. The channel bench now runs with a
+1 ns step limit.
+
+Layout: extraction hang, upside-down via stack, labels at the origin
+--------------------------------------------------------------------
+
+Magic's extraction ran without end on the first drawing of the matched buffer, because the poly
+strap of the long m1 fingers touched the ntap strap; the tap moved up by 1 um. The kit's
+via_stack PCell, given its upper layer as bottom, drew a stack up to TopMetal2 and shorted inp
+to inn, so the script sorts the two layers first. Whole-number coordinates given to DTrans are
+read as a rotation code, which put the port labels at the origin; labels now take a DVector.
+
+Hierarchical nodesets on a flat extracted core
+----------------------------------------------
+
+With the extracted core, every nodeset inside skarn_core under its hierarchical name (and every
+name with a value in braces that the netlist lacks) is a fatal ngspice error, not a warning.
+nodesets.tcl writes the flat names with -flat and keeps only nets that the extracted netlist
+has, but only 57 of the core's nets keep their names there, and the operating point of
+skarn_afe with the extracted core still fails in the bias core. The extracted core is on the
+pending list.

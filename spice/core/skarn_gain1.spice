@@ -68,5 +68,4 @@ xmsbn bn enb avss avss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=
 xmscmo cmo enb avss avss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ holds mirror diode low
 xmsoth other enb avss avss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ holds mirror diode low
 
-
 .ends skarn_gain1

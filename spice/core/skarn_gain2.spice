@@ -7,8 +7,8 @@ xmr top vbp avdd avdd sg13_hv_pmos w=24u l=1u ng=2 as=7.2p ad=7.2p ps=49.2u pd=4
 xqra top top mid avss npn13G2 Nx=1 selft=0                                                      $ top = 2 vbe, at most 1.65 V at slow, sets the cascode sources near one vbe
 xqrb mid mid avss avss npn13G2 Nx=1 selft=0                                                     $ lower diode
 xct top avss cap_cmim w=18u l=18u                                                       $ 0.5 pF holds the cascode gates under 1.7 V when cp jumps
-xrra top vrb avss rppd w=0.5u l=72u                                                     $ 38 kOhm, half of the top diode
-xrrb vrb mid avss rppd w=0.5u l=72u                                                     $ 38 kOhm, vrb = 1.5 vbe leaves vbe/2 across q15 and q14
+xrra top vrb avss rppd w=0.5u l=11.395u b=5                                             $ 38 kOhm, half of the top diode
+xrrb vrb mid avss rppd w=0.5u l=11.395u b=5                                             $ 38 kOhm, vrb = 1.5 vbe leaves vbe/2 across q15 and q14
 
 * follower and shunt, side p
 xmsp srcp vbp avdd avdd sg13_hv_pmos w=72u l=1u ng=6 as=21.6p ad=21.6p ps=147.6u pd=147.6u   $ ib3 = 9 Iu
@@ -34,12 +34,5 @@ xmsip ip enb avss avss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=
 xmsin in enb avss avss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u    $ holds the mirror input low
 xmscp cp enb avss avss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u    $ holds the q14 collector low
 xmscn cn enb avss avss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u    $ holds the q14 collector low
-
-* wire loads
-xwvrb vrb avss cparasitic c=5f
-xwip ip avss cparasitic c=5f
-xwin in avss cparasitic c=5f
-xwyp yp avss cparasitic c=5f
-xwyn yn avss cparasitic c=5f
 
 .ends skarn_gain2

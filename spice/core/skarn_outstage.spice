@@ -33,9 +33,4 @@ xmopc outp vcp sop avdd sg13_hv_pmos w=24u l=0.5u ng=2 as=7.2p ad=7.2p ps=49.2u 
 xmon son vbp avdd avdd sg13_hv_pmos w=72u l=1u ng=6 as=21.6p ad=21.6p ps=147.6u pd=147.6u  $ ib3 = 9 Iu
 xmonc outn vcp son avdd sg13_hv_pmos w=24u l=0.5u ng=2 as=7.2p ad=7.2p ps=49.2u pd=49.2u    $ cascode as in the ib3 source
 
-* wire loads
-xwoutp outp avss cparasitic c=10f
-xwoutn outn avss cparasitic c=10f
-xwrail rail avss cparasitic c=10f
-
 .ends skarn_outstage

@@ -31,7 +31,8 @@ cready ready 0 5f
 xdut inp inn outp outn clk rst_n en ready avdd 0 dvdd 0 skarn_channel
 
 .option method=gear
-.tran 2n {settled + 3.2u} 0 5n uic
+* a 5 ns step limit stopped the slow corner at a counting edge in WAKE
+.tran 2n {settled + 3.2u} 0 1n uic
 .control
 save outp outn ready inp inn en vavdd#branch xdut.clamp xdut.bias_en xdut.xafe.clampa xdut.xafe.en
 .include ../build/probes/channel.save.inc

@@ -30,8 +30,9 @@ xdut inp inn outp outn clk rst_n en ready avdd 0 dvdd 0 skarn_channel
 .control
 save outp outn ready xdut.clamp
 .include ../build/probes/channel.save.inc
-* supplies ramp from zero, so the run starts from no operating point
-tran 2n 3.2u 0 5n uic
+* supplies ramp from zero, so the run starts from no operating point; a 5 ns step limit stopped
+* the slow corner at a counting edge in WAKE
+tran 2n 3.2u 0 1n uic
 let vod = v(outp) - v(outn)
 let vod_abs = abs(vod)
 wrdata wake_vod.txt vod

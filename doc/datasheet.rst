@@ -80,13 +80,19 @@ Power-down and wake
 -------------------
 
 The sequencer synchronises en with two flops and runs OFF, WAKE (20 cycles), SETTLE
-(6 cycles) and ON. Its registered outputs bias_en, clamp and ready change on one clock edge.
+(8 cycles) and ON. Its registered outputs bias_en, clamp and ready change on one clock edge.
 In OFF every bias line sits at its off rail, the output clamp shorts outp to outn and each
 pin is tied to avss by an sg13_hv NMOS. Switches in the core hold every npn13G2 collector
 that feeds a PMOS mirror, and the nodes b and bn, at avss, with the mirror sources opened.
-These switches and the pin ties are released by a hold signal from skarn_bias once vcm has
-passed about 0.85 V, not by bias_en, so that no collector is lifted before the mirrors and
-cascodes are biased.
+These switches, the drive of the core and the pin ties follow one hold from skarn_bias, which
+is asserted while vcm is below about 0.85 V or the clamp line is high. The clamp therefore
+never holds outputs that the core still drives, and ties, drive and clamp release together on
+the clamp's counted edge. At power-down the same edge drops bias_en and asserts the hold.
+
+While avdd is absent, skarn_pintie ties each pin through an NMOS whose gate follows the pin,
+so a pin current that arrives before avdd cannot ride the pin up through the input buffer.
+The running bias holds these ties off; their 408 kOhm gate resistors draw 2.9 uA of common-mode
+current from each pin in operation.
 
 .. list-table::
    :header-rows: 1
@@ -95,10 +101,21 @@ cascodes are biased.
      - Time at typical
    * - bias_en
      - 120 ns (two synchroniser flops and the state register)
-   * - clamp released
+   * - clamp released, core released
      - 1.12 us
    * - ready
-     - 1.42 us
+     - 1.52 us
+
+Layout
+------
+
+The core is drawn by layout/skarn_core.py from the kit's PCells, with the two sides mirrored
+about a vertical axis, the inputs at the bottom and the outputs at the top. It is DRC clean
+and matches its schematic in LVS. It measures 246 um by 507 um, twice the planned area,
+because the input buffer's unit rows span the core's width.
+
+.. image:: skarn_core_layout.png
+   :width: 300
 
 Characteristics
 ---------------
@@ -115,5 +132,9 @@ Limitations
 - Every npn13G2 is simulated with selft=0, because the kit's self-heating network returns
   NaN in ngspice at zero current and in overload. The hottest device dissipates about
   0.3 mW, about 3 K of self-heating.
-- The figures come from the schematic with estimated wire loads. The core is not drawn yet.
-- The untrimmed offset is large, 39.5 uA sigma at typical.
+- The figures come from the schematic. The drawn core's extracted netlist does not yet reach
+  an operating point in ngspice, so no figure of the extracted core is given, and the
+  schematic is simulated without the estimated wire loads that it carried before it was
+  drawn.
+- A full-scale step with 2 ns edges slews and overshoots (see the step bench's figures in the
+  README's run).

@@ -190,3 +190,11 @@ nodesets.tcl writes the flat names with -flat and keeps only nets that the extra
 has, but only 57 of the core's nets keep their names there, and the operating point of
 skarn_afe with the extracted core still fails in the bias core. The extracted core is on the
 pending list.
+
+The same counting edge with the matched buffer
+----------------------------------------------
+
+With the matched input buffer, the slow wakes and the slow power-up run stopped again with
+"timestep too small" at 1.57 us, the counting edge in WAKE, on clk and on inp. The channel,
+wake and supply-order benches now run with a 1 ns step limit, which carried the same edge in
+the hand-run decks.

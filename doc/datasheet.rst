@@ -120,11 +120,13 @@ because the input buffer's unit rows span the core's width.
 Characteristics
 ---------------
 
-The characteristics are those of the README's results table, from the schematic with
-estimated wire loads, in the sign-off run of the same commit. In short: transimpedance
-1.991 kOhm at typical (1.821 to 2.169 kOhm over the corners), bandwidth 50.8 to 67.0 MHz
-without peaking, THD -87.6 dB or better at 1 MHz and full scale, dynamic range 62.9 dB or
-more, 4.2 mW at typical and 18 nA in power-down at the fast corner.
+The characteristics are those of the README's results table, from the schematic, in the
+sign-off run named there. In short: transimpedance 1.991 kOhm at typical (1.821 to 2.168 kOhm
+over the corners), bandwidth 51.9 to 68.3 MHz without peaking, THD -87.6 dB or better at 1 MHz
+and full scale, dynamic range 68.2 dB or more, 4.2 mW at typical, 18 nA in power-down at the
+fast corner, and an untrimmed offset of 1.2 to 1.9 uA sigma. A full-scale step with 2 ns edges
+slews at 15.7 to 45.8 V/us and overshoots by 22 to 28 %. At +-800 uA the outputs deliver at
+least 272 uA each and return within 1 % of full scale in 0.10 us.
 
 Limitations
 -----------

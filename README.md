@@ -45,30 +45,41 @@ own whatever its Nx.
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet), from the sign-off run of this commit (run before the commit, outside CI, on this machine):
-`signoff run signoff/skarn.toml`, whose table is build/signoff/skarn/spec/table.md. Slow is
-ss, wcs passives and HBT, 2.375 V, -40 C; fast is ff, bcs, 2.625 V, 105 C.
+Figures from the schematic; the drawn core is DRC clean and matches in LVS, but no figure of
+its extracted netlist exists yet (see signoff/pending). They come from `signoff run
+signoff/skarn.toml` in the clean-clone run of `.ci/run` on this machine before the last
+commit, whose run folder held them in build/signoff/skarn/spec; the circuits and decks of
+that run are those of the last commit. Slow is ss, wcs passives and HBT, 2.375 V, -40 C; fast
+is ff, bcs, 2.625 V, 105 C.
 
 | Row | Limit | Slow | Typical | Fast |
 |---|---|---|---|---|
-| -3 dB transimpedance bandwidth (ac) | >= 40 MHz | 50.8 | 56.3 | 67.0 |
-| THD, 1 MHz, 400 uA peak (thd) | <= -50 dB | -87.6 | -97.9 | -104.6 |
-| dynamic range, 1 kHz to 20 MHz (noise) | >= 60 dB | 65.8 | 64.3 | 62.9 |
+| -3 dB transimpedance bandwidth (ac) | >= 40 MHz | 51.9 | 58.0 | 68.3 |
+| THD, 1 MHz, 400 uA peak (thd) | <= -50 dB | -87.6 | -97.9 | -104.9 |
+| dynamic range, 1 kHz to 20 MHz (noise) | >= 60 dB | 71.2 | 69.6 | 68.2 |
 | active power (channel) | <= 6 mW | | 4.20 | |
-| settling to 1 % after en, 200 uA (channel) | <= 2 us | 1.20 | 1.19 | 1.13 |
-| READY after en (channel) | <= 2 us | 1.42 | 1.42 | 1.42 |
-| READY after settling (channel, project row) | >= 0 us | 0.22 | 0.23 | 0.29 |
+| settling to 1 % after en, 200 uA (channel) | <= 2 us | 1.30 | 1.24 | 1.21 |
+| READY after en (channel) | <= 2 us | 1.52 | 1.52 | 1.52 |
+| READY after settling (channel, project row) | >= 0 us | 0.22 | 0.28 | 0.31 |
 | power-down current (power_down) | <= 2 uA | | | 0.018 |
-| highest npn13G2 Vce, wake and power-down (channel) | <= 1.5 V | 1.15 | | 1.18 |
-| transimpedance, +-400 uA (channel) | 1.94 to 2.06 kOhm at tt, 1.76 to 2.24 | 2.169 | 1.991 | 1.821 |
-| differential loop phase margin (stability) | >= 45 deg | 65.8 | | 71.0 |
-| common-mode loop phase margin, worst (stability) | >= 45 deg | 53.2 | | 49.6 |
-| input buffer loop phase margin (stability, project row) | >= 45 deg | 52.9 | | 48.7 |
+| highest npn13G2 Vce, wake and power-down (channel) | <= 1.5 V | 1.16 | 1.18 | 1.16 |
+| transimpedance, +-400 uA (channel) | 1.94 to 2.06 kOhm at tt, 1.76 to 2.24 | 2.168 | 1.991 | 1.821 |
+| differential loop phase margin (stability) | >= 45 deg | 61.1 | 64.5 | 65.6 |
+| common-mode and buffer loop phase margin, worst (stability) | >= 45 deg | 62.7 | 58.2 | 57.1 |
 | bias start-up (startup) | <= 1 us | 0.66 | 0.45 | 0.34 |
-| offset sigma, 20 samples (offset, stretch) | <= 2 uA | | 39.5 (missed) | |
+| wake at +-400 uA: Vce, READY after settling, clamped and power-down vod (wake, project rows) | 1.5 V, 0 us, 50 mV, 50 mV | no figure (pending) | 1.165, 0.27, 4.5, 5.2 | 1.148, 0.31, 6.6, 7.6 |
+| power-up with +200 uA per pin, highest Vce (supply_order, project row) | <= 1.5 V | 1.257 | | |
+| q2 headroom, +200 uA per pin (headroom, project row) | >= 0.12 V | 0.151 | | |
+| overload +-800 uA: Vce, recovery, drive (step, project rows) | 1.5 V, 0.5 us, 270 uA | 1.017, 0.103, 271.9 | 0.898, 0.074, 397.3 | 0.821, 0.035, 400.0 |
+| full-scale step slew and overshoot (step, figures) | | 15.7 V/us, 22.0 % | 27.5 V/us, 25.6 % | 45.8 V/us, 27.5 % |
+| offset sigma, 20 samples (offset, stretch) | <= 2 uA | 1.17 | 1.50 | 1.94 |
+| THD at typical (thd, stretch) | <= -60 dB | | -97.9 | |
 
-Empty cells are in build/signoff/skarn/spec/values.csv of the run; the full table, with every
-project row, is spec/table.md there. The model, logic and flow rows are not built yet.
+The drawn core (signoff/skarn_core.toml, kind analog) has zero DRC errors and an LVS match,
+246 um by 507 um, and the project's rule measurement (make rules) finds no LU.b or wide-metal
+violation, with every N+ region within 11.1 um of a substrate tie. The model, logic and flow
+rows are not built yet. Runs outside CI (crossings, supply order, power-up with pin current)
+are in doc/verification.rst.
 
 Rows that are not met yet, and every part that is not built yet, are listed in signoff/pending
 with their figures and reasons.

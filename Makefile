@@ -5,33 +5,57 @@ CELLS_SP  := $(STDCELL)/spice/sg13g2_stdcell.spice
 SEQ_BUILD := build/skarn_seq
 PYTHON_EXE ?= python3
 CORE_GDS  := build/gds/skarn_core.gds
+CORE_PEX  := build/pex/skarn_core.spice
 
-.PHONY: all seq probes nodesets test channel plots clean gds rules picture crossings supplies
+.PHONY: all seq probes nodesets test channel plots clean gds pex rules picture crossings supplies inbuf
 
 SPICE     := $(wildcard spice/*.spice spice/core/*.spice)
 
-all: seq probes nodesets gds
+all: seq gds pex probes nodesets
 
 seq: $(SEQ_BUILD)/skarn_seq.spice
 
 probes: build/probes/channel.save.inc build/probes/afe.save.inc
 
-# the operating point of the skarn_afe benches is seeded from the settled start-up transient
-nodesets: build/nodeset.inc
+# the operating point of the skarn_afe benches is seeded from the settled start-up transient, on the
+# extracted core for the benches and on the schematic for the stability bench's own copy of the core;
+# the three corners run at once
+nodesets: build/nodeset.inc build/nodeset_schematic.inc
 
-build/nodeset.inc: $(SPICE) benches/startup.sp benches/sources.inc scripts/nodesets.tcl
-	for corner in tt slow fast; do \
-	  signoff sim signoff/skarn.toml startup --corner $$corner --out build/nodesets/$$corner > build/nodesets.$$corner.log || exit 1; \
-	done
+build/nodeset.inc: $(SPICE) $(CORE_PEX) benches/startup.sp benches/sources.inc scripts/nodesets.tcl
+	pids=""; for corner in tt slow fast; do \
+	  signoff sim signoff/skarn.toml startup --corner $$corner --out build/nodesets/$$corner > build/nodesets.$$corner.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || exit 1; done
 	tclsh scripts/nodesets.tcl $(foreach corner,tt slow fast,build/nodesets/$(corner)/spec/startup/$(corner)/startup_nodes.ic) $@
 
-build/probes/channel.save.inc: $(SPICE) scripts/vce_probes.tcl
-	mkdir -p build/probes
-	tclsh scripts/vce_probes.tcl skarn_channel xdut build/probes/channel $(SPICE)
+build/nodeset_schematic.inc: $(SPICE) benches/startup.sp benches/sources.inc scripts/nodesets.tcl
+	pids=""; for corner in tt slow fast; do \
+	  signoff sim signoff/skarn.toml startup --corner $$corner --schematic --out build/nodesets_schematic/$$corner > build/nodesets_schematic.$$corner.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || exit 1; done
+	tclsh scripts/nodesets.tcl $(foreach corner,tt slow fast,build/nodesets_schematic/$(corner)/spec/startup/$(corner)/startup_nodes.ic) $@
 
-build/probes/afe.save.inc: $(SPICE) scripts/vce_probes.tcl
+# the drawn core as the channel's benches simulate it
+pex: $(CORE_PEX)
+
+build/extracted/skarn_core.spice: $(CORE_GDS) $(SPICE)
+	signoff extract -D core_netlist= signoff/skarn_core.toml skarn_core
+
+$(CORE_PEX): build/extracted/skarn_core.spice scripts/extracted_core.tcl
+	mkdir -p build/pex
+	tclsh scripts/extracted_core.tcl $< $@
+
+# the extracted core comes last, so that its flat devices and nets are the ones probed
+build/probes/channel.save.inc: $(SPICE) $(CORE_PEX) scripts/vce_probes.tcl
 	mkdir -p build/probes
-	tclsh scripts/vce_probes.tcl skarn_afe xdut build/probes/afe $(SPICE)
+	tclsh scripts/vce_probes.tcl skarn_channel xdut build/probes/channel $(SPICE) $(CORE_PEX)
+
+build/probes/afe.save.inc: $(SPICE) $(CORE_PEX) scripts/vce_probes.tcl
+	mkdir -p build/probes
+	tclsh scripts/vce_probes.tcl skarn_afe xdut build/probes/afe $(SPICE) $(CORE_PEX)
 
 $(SEQ_BUILD)/skarn_seq.blif: rtl/skarn_seq.sv scripts/synth_seq.tcl
 	mkdir -p $(SEQ_BUILD)
@@ -51,6 +75,10 @@ test: all
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+
+# the input buffer's rows of unit instances are typed out by a script beside the netlist
+inbuf:
+	tclsh spice/core/skarn_inbuf.tcl spice/core/skarn_inbuf.spice
 
 gds: $(CORE_GDS)
 

@@ -12,8 +12,9 @@ xdut inp inn outp outn bias_en clamp avdd 0 dvdd 0 skarn_afe
 
 .control
 op
-let q2p_vce_v = v(inp) - v(xdut.xcore.xinbuf.mirp)
-let q2n_vce_v = v(inn) - v(xdut.xcore.xinbuf.mirn)
+* the extracted core is flat inside, so the mirror nodes carry their joined names
+let q2p_vce_v = v(inp) - v(xdut.xcore.xinbuf_mirp)
+let q2n_vce_v = v(inn) - v(xdut.xcore.xinbuf_mirn)
 let q2_vce_min_v = (q2p_vce_v + q2n_vce_v - abs(q2p_vce_v - q2n_vce_v)) / 2
 print q2p_vce_v q2n_vce_v q2_vce_min_v
 .endc

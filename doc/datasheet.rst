@@ -111,8 +111,9 @@ Layout
 
 The core is drawn by layout/skarn_core.py from the kit's PCells, with the two sides mirrored
 about a vertical axis, the inputs at the bottom and the outputs at the top. It is DRC clean
-and matches its schematic in LVS. It measures 246 um by 507 um, twice the planned area,
-because the input buffer's unit rows span the core's width.
+and matches its schematic in LVS. It measures 249 um by 329 um (81,800 um2), a third more
+than the planned 250 um by 250 um, because the input buffer's rows of unit npn13G2 with
+their emitter resistors fill five bands of the core's width.
 
 .. image:: skarn_core_layout.png
    :width: 300

@@ -7,8 +7,10 @@ netlists and the plan's new parts were reviewed again (cases D1 to D9). The tabl
 case that held, what was done about it and the run that covers it. Severity high means that a row
 fails or the circuit does not work, medium that the margin is gone at a corner.
 
-Project rows are the rows of the project's own configuration (signoff/skarn.toml). All
-figures come from the schematic, from the sign-off run named in the README.
+Project rows are the rows of the project's own configuration (signoff/skarn.toml). Its
+benches simulate the extracted core with the schematics of the other blocks, except the
+stability bench, which carries its own copy of the core's schematic with the loop probes.
+Figures come from the sign-off run named in the README unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -41,9 +43,9 @@ figures come from the schematic, from the sign-off run named in the README.
        1 MHz sine at slow.
      - high
      - Class-AB bias 9 Iu with FVF drive, output stage scaled with it.
-     - thd and channel at slow (+-400 uA steps, rm_kohm). The project figure of peak
-       output current from a dc sweep is not built: the sweep stops in ngspice when an
-       output npn13G2 saturates. It is on the pending list.
+     - thd and channel at slow (+-400 uA steps, rm_kohm). Peak drive is measured in a
+       transient, since a dc sweep stops in ngspice when an output npn13G2 saturates:
+       project row peak_drive from the step bench at +-800 uA, every corner.
    * - R4
      - The sequencer's flops have no state at an operating point, so ac and noise on
        skarn_channel are not reproducible.
@@ -76,19 +78,21 @@ figures come from the schematic, from the sign-off run named in the README.
      - A perimeter tie ring leaves N+ devices up to 100 um from a tie.
      - high
      - Tie straps between device rows, at most 40 um apart.
-     - The layout is not drawn yet; it is on the pending list.
+     - the project's LU.b measurement (make rules) on the drawn core: every N+ region
+       within 11.1 um of a tie.
    * - R9
      - The crossings of the corners put Rf within 0.5 % of the transimpedance limit.
      - medium
      - Rf drawn at 1.99 kOhm.
-     - The crossing runs are not made yet; they are on the pending list.
+     - channel bench at the five crossings (verification runs outside CI): 1.787 to
+       2.212 kOhm against 1.76 to 2.24 kOhm.
    * - R10
      - With avdd up and dvdd absent, a zero-current level shifter has no state.
      - medium
      - skarn_ls is a tilted latch that powers up with its output low.
-     - skarn_ls was run alone with each supply order at the three corners. The benches
-       ramp both supplies together from zero. A channel run with each order is on the
-       pending list.
+     - skarn_ls was run alone with each supply order at the three corners, and the
+       supply_order bench runs the channel with each order and both ramps (verification
+       runs outside CI). One of those runs gives no figure and is on the pending list.
    * - R11
      - An NMOS cascode gate at 1.9 V lifts the npn13G2 below it near 1.4 V at fast.
      - medium
@@ -122,7 +126,10 @@ figures come from the schematic, from the sign-off run named in the README.
        drive, pin ties and clamp release on the clamp's one counted edge. SETTLE_CYCLES is 8,
        set from the slow wake at full scale.
      - wake bench at +400 and -400 uA at every corner: wake_vce, ready_after_settle_full_scale
-       and the project row clamped_output (at most 50 mV).
+       and the project row clamped_output (at most 50 mV). At the release the pushed pin's
+       q2 saturates for some 80 ns at slow, with the shared pin reference pulled down by the
+       other pin's saturated q1; the extracted core rides through it, and the schematic
+       stops in ngspice there (see the design failures).
    * - D2
      - At power-down the clamp closed in nanoseconds while vbp took some 20 ns to rise, so
        it fought the COA again at full scale.
@@ -136,7 +143,8 @@ figures come from the schematic, from the sign-off run named in the README.
      - medium (stretch row)
      - The buffer mirror and the pin reference are built of repeated unit instances with
        emitter resistors, and the PMOS copies are long.
-     - offset row at tt (20 samples) and the project rows offset_slow and offset_fast.
+     - offset row at tt (20 samples) and the stretch project row offset_sigma_corners at slow
+       and fast.
    * - D4
      - Emitter degeneration cuts q2's Vce at slow, and q2 saturates in overload.
      - medium

@@ -186,10 +186,12 @@ Hierarchical nodesets on a flat extracted core
 
 With the extracted core, every nodeset inside skarn_core under its hierarchical name (and every
 name with a value in braces that the netlist lacks) is a fatal ngspice error, not a warning.
-nodesets.tcl writes the flat names with -flat and keeps only nets that the extracted netlist
-has, but only 57 of the core's nets keep their names there, and the operating point of
-skarn_afe with the extracted core still fails in the bias core. The extracted core is on the
-pending list.
+Hints renamed to the flat names reached only 57 of the core's nets, since the extraction names
+the nets of the unit rows on its own, and the operating point of skarn_afe still failed in the
+bias core. The hints are now written from the startup bench run on the extracted core itself,
+which needs none, so that every name is the netlist's own. The stability bench keeps its own
+copy of the core's schematic and reads a second set, written from the same bench on the
+schematic.
 
 The same counting edge with the matched buffer
 ----------------------------------------------
@@ -198,3 +200,20 @@ With the matched input buffer, the slow wakes and the slow power-up run stopped 
 "timestep too small" at 1.57 us, the counting edge in WAKE, on clk and on inp. The channel,
 wake and supply-order benches now run with a 1 ns step limit, which carried the same edge in
 the hand-run decks.
+
+Saturation at the release of a full-scale wake
+----------------------------------------------
+
+With the matched buffer the slow wakes at +-400 uA still stopped on the schematic, 100 ns after
+the clamp release, on the first clock edge while an npn13G2 was saturated. Both pins start from
+avss. The pulled pin's q1 carries 26 Iu, 171 uA at slow, less than the pin's 200 uA, so it
+saturates until Rf takes the current over, and its bases pull the shared pin reference down to
+one Vbe above that pin (0.86 V in place of about 2 V). The pushed pin's q1 is then cut off and
+its q2 saturates (27 mV, 144 uA of base current) for some 80 ns; at tt the same lasts 41 ns.
+Tried on the schematic: itl4=100 and method=trap stop on the same edge, reltol=1e-5 and a 0.5 ns
+step limit stop earlier; xm0 at 8 Iu puts the pins 80 mV above vcm; m1 at 32 Iu passes one sign
+only; separate references for the two pins pass one sign only, and with m1 at 32 Iu both, but
+cost q2 its headroom (0.118 V at slow) and raise the offset sigma to 2.43 uA. None was kept.
+The benches now simulate the extracted core, whose wiring capacitance carries the run through
+the saturation, and every wake row holds on it at slow. The saturation itself is a property of
+the circuit at the release and is listed in the design review.

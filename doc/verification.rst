@@ -3,7 +3,7 @@ Verification runs outside CI
 
 These runs are too long for CI or stand apart from the corners of the specification. They use
 the configuration benches/outside_ci.toml, which adds the crossing corners to signoff/skarn.toml,
-and were made once on this machine from the schematic. The commands are the Makefile targets
+and were made once on this machine, from the schematic unless the table says otherwise. The commands are the Makefile targets
 ``crossings`` and ``supplies``, which run ``signoff sim benches/outside_ci.toml BENCH --corner
 CORNER`` for each case. The supply-order runs were made before the matched input buffer and
 the drawn core's resistor folds replaced the first buffer (commit 22a8d60 with the wire loads
@@ -82,8 +82,46 @@ that carry the largest Rf:
 
 Every row of the specification holds at these crossings, with 28 Ohm left to the 2.24 kOhm
 limit of the transimpedance. The bandwidth margin is thinnest where wcs passives meet 105 C
-(43.4 MHz), which is the margin that the extracted wiring must not spend. The channel bench
-was not run at fast_cold, fast_low or slow_bcs; this is on the pending list.
+(43.4 MHz), which is the margin that the extracted wiring must not spend.
+
+The other three channel runs, and the ac bench again at the two Rf crossings, were made later
+on the extracted core (the folded layout of the commit that adds them, with the benches of
+signoff/skarn.toml simulating the drawn core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transimpedance (kOhm)
+     - Settling (us)
+     - READY (us)
+     - Highest Vce (V)
+     - Power (mW)
+   * - fast_cold
+     - 1.787
+     - 1.254
+     - 1.520
+     - 1.302
+     - 3.81
+   * - fast_low
+     - 1.821
+     - 1.215
+     - 1.520
+     - 1.039
+     - 5.44
+   * - slow_bcs
+     - 1.787
+     - 1.271
+     - 1.520
+     - 1.121
+     - 3.39
+
+The transimpedance holds the 1.76 kOhm limit with 27 Ohm to spare where bcs passives meet
+-40 C. The row that binds the transimpedance to 1.94 to 2.06 kOhm applies to the typical
+corner only and is printed as missed at the crossings. On the extracted core the bandwidth is
+45.5 MHz at fast_wcs and 47.0 MHz at slow_hot, above the schematic's figures. The netlists
+show one cause: the drawn drain junctions of the NMOS copies xm4p and xm4n on a and an are
+3.0 um2 each against the schematic's estimate of 4.8 um2. Other causes were not looked for.
 
 Supply order and power-up with pin current
 ------------------------------------------
@@ -121,12 +159,12 @@ npn13G2 Vce of the whole run.
      - 0.91
      - 1.230 (gain1 q11, wake)
    * - dvdd first, 50 ns
-     - slow
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - 1.047 up to the stop (buffer q2p)
+     - slow, extracted core
+     - 0.23
+     - 2.38
+     - 0.007
+     - 1.04
+     - 1.184
    * - dvdd first, 50 ns
      - fast
      - 0.17
@@ -186,7 +224,8 @@ npn13G2 Vce of the whole run.
 
 In every finished run the channel stayed off until en, with the clamp asserted, and READY came
 1.52 us after en. The highest Vce lies in the wake, not in the power-up. The run with dvdd first
-and 50 ns ramps at slow stopped in ngspice with "timestep too small" at 27 ns on node ready,
-while the sequencer was in reset during the dvdd ramp, and gave no figure; it is on the pending
-list. The slow case with both supplies together is the project row powerup_vce, which runs in
+and 50 ns ramps at slow stopped on the schematic in ngspice with "timestep too small" at 27 ns
+on node ready, while the sequencer was in reset during the dvdd ramp. It was made again later
+on the extracted core, as the benches now simulate it, and finished with the figures in its
+row. The slow case with both supplies together is the project row powerup_vce, which runs in
 CI on the current design.

@@ -17,7 +17,10 @@ RAIL = 0.8
 EDGE = 123.0
 XSS = 52.0
 XDD = 57.0
-BIAS = {name: -70.0 - 0.6 * i for i, name in enumerate(["vbp", "vcp", "vbn", "vcn", "vcm", "hold", "clamp", "clampb"])}
+# bias columns run between the inner and outer unit rows of the p side; hold and vcm reach lowest, so they come first
+BIAS = {name: -67.5 - 0.6 * i for i, name in enumerate(["hold", "vcm", "vbp", "vcp", "vbn", "vcn", "clamp", "clampb"])}
+OUTER = 73.0
+CAPS = 74.0
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -199,12 +202,14 @@ class Cap:
         self.top = Pin(upper.x, upper.y, "Metal3")
 
 
-def ptap(x1, x2, y, stacks=True):
+def ptap(x1, x2, y, stacks=True, span=None):
+    x1, x2 = sorted((x1, x2))
     current[0] = "avss"
     place(pcell("ptap1", w="%gu" % (x2 - x1), l="1u"), x1, y - 0.5)
     for x in frange(x1 + 1.0, x2 - 1.0, 4.0):
         place(pcell("via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=2), x, y)
-    rail("avss", y, min(x1, -XSS - 1.5), max(x2, XSS + 1.5), stacks)
+    low, high = sorted(span) if span else (min(x1, -XSS - 1.5), max(x2, XSS + 1.5))
+    rail("avss", y, low, high, stacks)
 
 
 def ntap(x1, x2, y):
@@ -266,7 +271,7 @@ def inputs():
     hold_pins = []
     for s, inp, fb, fb_y, mid, mid_y in ((-1, "inp", "fbp", 2.8, "midp", 14.0), (1, "inn", "fbn", 3.4, "midn", 14.6)):
         tie_mos = Mos("nmosHV", 12, 0.45, 4, s * 50, 5.0, s > 0)
-        cf = Cap(25.8, s * 80.0, 5.0, db.DTrans.R90 if s < 0 else db.DTrans.M90 * db.DTrans.R90)
+        cf = Cap(25.8, s * CAPS, 5.0, db.DTrans.R90 if s < 0 else db.DTrans.M90 * db.DTrans.R90)
         rf = [Res("rppd", 2, 7.435, s * x - 1.0, 5.0) for x in (4.5, -1.5)]
         net(inp, 2.2, tie_mos.d_bot + [cf.bottom, Pin(rf[0].ends[0].x - 0.6, rf[0].ends[0].y)], reach=[s * 2.0])
         net(fb, fb_y, [cf.top, Pin(rf[1].ends[0].x + 0.6, rf[1].ends[0].y)], reach=[s * EDGE])
@@ -312,7 +317,7 @@ def array(y0, s, kinds, x_in, emitter_net):
         if b_track is not None:
             pins[b_track].append(q.b_up)
         if r:
-            net("%s%d_%d" % (emitter_net, round(y0 * 10), i), link, [q.e, r.ends[1]])
+            net("%s%d_%d_%d" % (emitter_net, round(y0 * 10), round(x_in), i), link, [q.e, r.ends[1]])
             grounds.append(r.ends[0])
         else:
             emitters.append(q.e)
@@ -320,15 +325,17 @@ def array(y0, s, kinds, x_in, emitter_net):
                 link=link, rail=y0 + 0.6, top=yn + 6.2)
 
 
-MIRROR_ROWS = [["q4", "q5", "q5", "q4", "q4", "q5", "q5"], ["q5", "q4", "q4", "q5", "q5", "q4", "q4"],
-               ["q4", "q5", "q5", "q4", "q4", "q5", "q5"]] + [["q3"] * 4] * 8 + \
-              [["q5", "q4", "q4", "q5", "q5", "q4", "q4"], ["q4", "q5", "q5", "q4"]]
+# each band holds an inner and an outer row a side, with the trunks and bias columns between them; the q3 bands
+# come first because the last eight q3 units sit beside the later stages, which keeps q3 and the copies centred
+MIRROR_BANDS = [(["q3"] * 4, ["q3"] * 4), (["q3"] * 4, ["q3"] * 4), (["q3"] * 4, ["q3"] * 4),
+                (["q4", "q5", "q5", "q4", "q4", "q5", "q5"], ["q5", "q4", "q4", "q5", "q5", "q4"]),
+                (["q5", "q4", "q4", "q5", "q5", "q4", "q4"], ["q4", "q5", "q5", "q4", "q4", "q5"])]
+BESIDE_COPIES = ["q5", "q4", "q4", "q5", "q4", "q5"]
+TRUNK = {"inp": 60.4, "feed": 61.0, "sink": 61.6, "mir": 62.2, "cp": 62.8, "avss": 63.4}
+trunks = {}
 
 
 def inbuf(y0):
-    xt = {"inp": 60.4, "feed": 61.0, "sink": 61.6, "mir": 62.2, "cp": 62.8, "avss": 63.4}
-    trunks = {}
-
     # pin transistors q1 with the shared reference q0 at the centre, and q2
     y = y0
     q0 = [Npn(1, s * 3.75, y + 6.8, s < 0, diode=True) for s in (-1, 1)]
@@ -339,7 +346,7 @@ def inbuf(y0):
     for row in range(2):
         rail_y = y + 0.6
         ptap(-58.0, 58.0, rail_y, stacks=row == 0)
-        rail("avss", rail_y, -xt["avss"] - 0.2, xt["avss"] + 0.2, stacks=False)
+        rail("avss", rail_y, -TRUNK["avss"] - 0.2, TRUNK["avss"] + 0.2, stacks=False)
         trunks.setdefault("avss", []).append(rail_y)
         for s, n in ((-1, "p"), (1, "n")):
             r = array(y, s, ["q1"] * 6, 8.0, "e1" + n)
@@ -350,11 +357,11 @@ def inbuf(y0):
                 q2 = Npn(1, s * (8.0 + 6 * 7.3 + 3.35), r["link"] + 4.0, s < 0)
                 emitters.append(q2.c)
                 cp_pins.append(q2.b_up)
-                net("mir" + n, r["tracks"][2], [q2.e], reach=[s * xt["mir"]])
+                net("mir" + n, r["tracks"][2], [q2.e], reach=[s * TRUNK["mir"]])
                 trunks.setdefault("mir" + n, []).append(r["tracks"][2])
-            net(inp, r["link"], emitters, reach=[s * xt["inp"]])
+            net(inp, r["link"], emitters, reach=[s * TRUNK["inp"]])
             trunks.setdefault(inp, []).append(r["link"])
-            net("c" + n, r["tracks"][0], cp_pins, reach=[s * xt["cp"]] + ([s * 77.0] if row == 1 else []))
+            net("c" + n, r["tracks"][0], cp_pins, reach=[s * TRUNK["cp"]] + ([s * 101.0] if row == 1 else []))
             trunks.setdefault("c" + n, []).append(r["tracks"][0])
             ref += r["pins"][1]
         ref_y = r["tracks"][1]
@@ -368,31 +375,40 @@ def inbuf(y0):
         ref = []
         y = r["top"]
     net("vcm", vcm_y, outer, "Metal4")
-    rail("avss", y0 + 13.0 + 0.6, -78.5, 78.5, stacks=False)
+    for s, n in ((-1, "p"), (1, "n")):
+        c1 = Cap(18, s * 104.0, 20.0, db.DTrans.R90 if s < 0 else db.DTrans.M90 * db.DTrans.R90)
+        net("c" + n, y0 + 24.2, [c1.top])
+        net("avss", 1.0, [c1.bottom], reach=[s * 60.0])
     trunks["inp"].append(2.2)
     trunks["inn"].append(2.2)
 
     # mirror arrays: q3 diodes, q4 and q5 copies, each unit with its emitter resistor
-    for kinds in MIRROR_ROWS:
-        ptap(-58.0, 58.0, y + 0.6, stacks=False)
-        rail("avss", y + 0.6, -xt["avss"] - 0.2, xt["avss"] + 0.2, stacks=False)
+    for inner, outer in MIRROR_BANDS:
+        ptap(-122.0, 122.0, y + 0.6, stacks=False)
         trunks["avss"].append(y + 0.6)
         grounds = []
         for s, n in ((-1, "p"), (1, "n")):
-            r = array(y, s, kinds, 1.5, "e3" + n)
-            for track, name, pins in zip(r["tracks"], ("mir", "sink", "feed"), r["pins"]):
+            rows = [array(y, s, inner, 1.5, "e3" + n)] + ([array(y, s, outer, OUTER, "e3" + n)] if outer else [])
+            r = rows[0]
+            for k, name in enumerate(("mir", "sink", "feed")):
+                pins = [p for row in rows for p in row["pins"][k]]
                 if pins:
-                    net(name + n, track, pins, reach=[s * xt[name]])
-                    trunks.setdefault(name + n, []).append(track)
-            grounds += r["grounds"]
+                    net(name + n, r["tracks"][k], pins, reach=[s * TRUNK[name]])
+                    trunks.setdefault(name + n, []).append(r["tracks"][k])
+            grounds += [p for row in rows for p in row["grounds"]]
         net("avss", y + 0.6, grounds)
         y = r["top"]
 
     # copy cascodes, switches and the load of a, an; then the pmos row
     c1 = y + 1.2
     y2 = y + 4.2
-    ptap(-58.0, 58.0, y + 0.6)
-    rail("avss", y + 0.6, -xt["avss"] - 0.2, xt["avss"] + 0.2, stacks=False)
+    ptap(-122.0, 122.0, y + 0.6)
+    for s, n in ((-1, "p"), (1, "n")):
+        r = array(y, s, BESIDE_COPIES, OUTER, "e3" + n)
+        for track, name, pins in zip(r["tracks"], ("mir", "sink", "feed"), r["pins"]):
+            net(name + n, track, pins, reach=[s * TRUNK[name]])
+            trunks[name + n].append(track)
+        net("avss", y + 0.6, r["grounds"])
     c2 = y2 + 10.6
     y3 = c2 + 5.0
     yn = y3 + 15.5
@@ -414,9 +430,9 @@ def inbuf(y0):
         m6 = Mos("pmosHV", 16, 2, 2, s * 39.0, y3, flip)
         m7 = Mos("pmosHV", 16, 2, 2, s * 45.5, y3, flip)
         cp = "c" + n
-        net("sink" + n, c1 + 0.6, m4.s_bot, reach=[s * xt["sink"]])
-        net("feed" + n, c1 + 1.2, m5.s_bot, reach=[s * xt["feed"]])
-        net(cp, c1 + 1.8, mc.d_bot, reach=[s * xt["cp"]])
+        net("sink" + n, c1 + 0.6, m4.s_bot, reach=[s * TRUNK["sink"]])
+        net("feed" + n, c1 + 1.2, m5.s_bot, reach=[s * TRUNK["feed"]])
+        net(cp, c1 + 1.8, mc.d_bot, reach=[s * TRUNK["cp"]])
         trunks["sink" + n].append(c1 + 0.6)
         trunks["feed" + n].append(c1 + 1.2)
         trunks[cp].append(c1 + 1.8)
@@ -425,15 +441,12 @@ def inbuf(y0):
         across[cross] += m7.d_bot
         net("diode" + n, c2 + 0.6, m5.d_top + md.d_top + m6.d_bot + [m6.g, m7.g])
         supply += m6.s_bot + m7.s_bot
-        net(cp, c2 + 3.0, [m4.g, m5.g] + [p for m in m1 for p in m.d_bot], reach=[s * xt["cp"]])
+        net(cp, c2 + 3.0, [m4.g, m5.g] + [p for m in m1 for p in m.d_bot], reach=[s * TRUNK["cp"]])
         trunks[cp].append(c2 + 3.0)
         vbp += [m.g for m in m1]
         avdd += [p for m in m1 for p in m.s_top]
         hold += [mc.g, md.g]
         net("vba", c2 + 1.8, [rload.ends[1 if s < 0 else 0]], reach=[-59.5])
-        c1_cap = Cap(18, s * 80.0, y0 + 21.0, db.DTrans.R90 if s < 0 else db.DTrans.M90 * db.DTrans.R90)
-        net(cp, y0 + 24.2, [c1_cap.top])
-        net("avss", y0 + 13.6, [c1_cap.bottom])
     net("ref", c2 + 3.6, m0.d_bot, reach=[0.0])
     trunks["ref"].append(c2 + 3.6)
     net("a", c2, across["a"], reach=[-2.6])
@@ -444,19 +457,37 @@ def inbuf(y0):
     net("vbp", yn + 1.5, vbp, "Metal4")
     net("avdd", yn, avdd)
     trunks["avss"].append(y + 0.6)
-    for name, ys in trunks.items():
-        side = -1 if name.endswith("p") else 1
-        x = 0.0 if name == "ref" else side * xt[{"inn": "inp", "cn": "cp"}.get(name, name if name in xt else name[:-1])]
-        if name == "avss":
-            riser(name, -xt["avss"], ys)
-            riser(name, xt["avss"], ys)
-        else:
-            riser(name, x, ys)
     top_y = yn + 3.0
     trunk("a", -2.6, c2, top_y + 3.4)
     trunk("an", 2.6, c2 + 1.2, top_y + 2.2)
     trunk("vba", -59.5, c2 + 1.8, top_y + 2.8)
     return top_y
+
+
+# last q3 units beside the later stages, two rows below the output lines and one above
+
+def beside_stages(y_rows):
+    for y, kinds in zip(y_rows, (["q3"] * 3, ["q3"] * 3, ["q3"] * 2)):
+        for s, n in ((-1, "p"), (1, "n")):
+            ptap(s * (OUTER - 0.5), s * 112.0, y + 0.6, stacks=False, span=(s * TRUNK["avss"], s * 112.0))
+            r = array(y, s, kinds, OUTER, "e3" + n)
+            net("mir" + n, r["tracks"][0], r["pins"][0], reach=[s * TRUNK["mir"]])
+            trunks["mir" + n].append(r["tracks"][0])
+            net("avss", y + 0.6, r["grounds"])
+        trunks["avss"].append(y + 0.6)
+
+
+def risers():
+    for name, ys in trunks.items():
+        side = -1 if name.endswith("p") else 1
+        x = 0.0 if name == "ref" else side * TRUNK[{"inn": "inp", "cn": "cp"}.get(name, name if name in TRUNK else name[:-1])]
+        if name == "avss":
+            riser(name, -TRUNK["avss"], ys)
+            riser(name, TRUNK["avss"], ys)
+        else:
+            riser(name, x, ys)
+
+
 # first stage and common-mode feedback
 
 def gain1(y0):
@@ -730,6 +761,8 @@ y_gain2 = gain1(y_gain1)
 y_out = gain2(y_gain2)
 y_band = outstage(y_out)
 comp(y_gain1, y_gain2, y_out)
+beside_stages([y_gain1 + 72.0, y_gain1 + 90.3, y_out + 17.5])
+risers()
 y_top = y_band + 6.0
 
 # ports: inputs at the bottom, outputs and feedback ends at the top, bias and control lines on the left

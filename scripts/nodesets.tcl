@@ -1,7 +1,7 @@
-# tclsh scripts/nodesets.tcl [-flat EXTRACTED.spice] TT.ic SLOW.ic FAST.ic OUT.inc
+# tclsh scripts/nodesets.tcl TT.ic SLOW.ic FAST.ic OUT.inc
 # Turns the settled node voltages that the startup bench writes at each corner into .nodeset
-# lines for the other skarn_afe benches. The supply of the run picks the corner's set. With -flat
-# the nodes inside skarn_core take the names of its flat extracted netlist, and those it lacks are left out.
+# lines for the other skarn_afe benches. The supply of the run picks the corner's set. The names
+# are those of the netlist that the startup bench ran, flat inside an extracted skarn_core.
 
 proc fail {message} {
   puts stderr "nodesets: $message"
@@ -22,29 +22,7 @@ proc read_ic {path} {
   return $nodes
 }
 
-# nets of a flat extracted skarn_core, which ngspice refuses a hint for when absent
-proc read_nets {path} {
-  if {[catch {open $path r} channel]} { fail "cannot read $path" }
-  set nets {}
-  while {[gets $channel line] >= 0} {
-    if {![regexp -nocase {^[xrcmq]} $line]} { continue }
-    foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
-      if {[string first "=" $word] >= 0} { break }
-      dict set nets [string tolower $word] 1
-    }
-  }
-  close $channel
-  if {[dict size $nets] < 10} { fail "$path holds only [dict size $nets] nets" }
-  return $nets
-}
-
-set flat 0
-if {[lindex $argv 0] eq "-flat"} {
-  set nets [read_nets [lindex $argv 1]]
-  set argv [lrange $argv 2 end]
-  set flat 1
-}
-if {[llength $argv] != 4} { fail "usage: nodesets.tcl \[-flat EXTRACTED.spice\] TT.ic SLOW.ic FAST.ic OUT.inc" }
+if {[llength $argv] != 4} { fail "usage: nodesets.tcl TT.ic SLOW.ic FAST.ic OUT.inc" }
 lassign $argv tt_path slow_path fast_path out_path
 set typical [read_ic $tt_path]
 set slow [read_ic $slow_path]
@@ -62,19 +40,10 @@ foreach node [lsort [dict keys $typical]] {
   set t [dict get $typical $node]
   set ds [expr {[dict get $slow $node] - $t}]
   set df [expr {[dict get $fast $node] - $t}]
-  # the extracted skarn_core is flat inside (xinbuf.a becomes xinbuf_a)
-  set name $node
-  if {$flat && [regexp {^xdut\.xcore\.(.+)$} $node -> inner]} {
-    set inner [string map {. _} $inner]
-    if {![dict exists $nets $inner]} { continue }
-    set name "xdut.xcore.$inner"
-  }
-  foreach name [list $name] {
-    if {abs($ds) < 1e-3 && abs($df) < 1e-3} {
-      lappend lines [format ".nodeset v(%s)=%.4g" $name $t]
-    } else {
-      lappend lines [format ".nodeset v(%s)={%.4g + nodeset_slow * %.4g + nodeset_fast * %.4g}" $name $t $ds $df]
-    }
+  if {abs($ds) < 1e-3 && abs($df) < 1e-3} {
+    lappend lines [format ".nodeset v(%s)=%.4g" $node $t]
+  } else {
+    lappend lines [format ".nodeset v(%s)={%.4g + nodeset_slow * %.4g + nodeset_fast * %.4g}" $node $t $ds $df]
   }
 }
 set channel [open $out_path w]

@@ -1,18 +1,16 @@
 # tclsh scripts/vce_probes.tcl TOP PREFIX OUT_STEM FILE...
 # Finds every npn13G2 below subcircuit TOP (instantiated as PREFIX in a bench) and writes
 # OUT_STEM.save.inc, the nodes to save, and OUT_STEM.meas.inc, a measure of the highest
-# collector-emitter voltage of each device, for a bench's .control block.
+# collector-emitter voltage of each device, for a bench's .control block. A subcircuit defined
+# again in a later file replaces the earlier one, so an extracted cell given last is the one walked.
 
 proc fail {message} {
   puts stderr "vce_probes: $message"
   exit 1
 }
 
-set flat_cell ""
-if {[lindex $argv 0] eq "-flat"} { set argv [lassign $argv - flat_cell] }
-if {[llength $argv] < 4} { fail "usage: vce_probes.tcl \[-flat CELL\] TOP PREFIX OUT_STEM FILE..." }
+if {[llength $argv] < 4} { fail "usage: vce_probes.tcl TOP PREFIX OUT_STEM FILE..." }
 set files [lassign $argv top prefix stem]
-set flat_cell [string tolower $flat_cell]
 
 # subcircuits with their ports and instances
 array set ports {}
@@ -53,9 +51,8 @@ if {![info exists ports([string tolower $top])]} { fail "no subcircuit $top in t
 
 # walk down from the bench's instance; net names resolve to the highest level that has them
 set devices {}
-set flat_paths {}
 proc walk {cell path binding} {
-  global ports instances devices flat_cell flat_paths
+  global ports instances devices
   foreach instance $instances($cell) {
     lassign $instance name nodes child
     set resolved {}
@@ -71,7 +68,6 @@ proc walk {cell path binding} {
       lappend devices [list "$path.$name" [lindex $resolved 0] [lindex $resolved 2]]
     } elseif {[info exists ports($child)]} {
       if {[llength $ports($child)] != [llength $resolved]} { fail "$path.$name gives [llength $resolved] nodes to $child, which has [llength $ports($child)] ports" }
-      if {$child eq $flat_cell} { lappend flat_paths "$path.$name" }
       set inner {}
       foreach port $ports($child) node $resolved { dict set inner $port $node }
       walk $child "$path.$name" $inner
@@ -82,25 +78,6 @@ set binding {}
 foreach port $ports([string tolower $top]) { dict set binding $port $port }
 walk [string tolower $top] $prefix $binding
 if {[llength $devices] == 0} { fail "no npn13G2 below $top" }
-if {$flat_cell ne "" && [llength $flat_paths] == 0} { fail "no instance of $flat_cell below $top" }
-
-# an extracted cell is flat inside: its inner nets and devices are joined by underscores
-proc flatten {name} {
-  global flat_paths
-  foreach path $flat_paths {
-    if {[string first "$path." $name] == 0} {
-      set rest [string range $name [string length "$path."] end]
-      return "$path.[string map {. _} $rest]"
-    }
-  }
-  return $name
-}
-set flattened {}
-foreach device $devices {
-  lassign $device name collector emitter
-  lappend flattened [list $name [flatten $collector] [flatten $emitter]]
-}
-set devices $flattened
 
 set save [list "* written by scripts/vce_probes.tcl for $top; do not edit"]
 set meas [list "* written by scripts/vce_probes.tcl for $top; do not edit"]

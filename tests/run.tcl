@@ -278,5 +278,28 @@ check_error blif2spice_logic_left {blif2spice logic} "*logic function*"
 write_file $scratch/missing.blif ".model top\n.inputs a\n.outputs q\n.gate cell_dff D=a Q=q\n.end\n"
 check_error blif2spice_open_pin {blif2spice missing} "*no net on its pin CLK*"
 
+# drawn core for the benches
+proc extracted_core {text} {
+  global scratch
+  write_file $scratch/magic.spice $text
+  exec tclsh scripts/extracted_core.tcl $scratch/magic.spice $scratch/core.spice
+  set channel [open $scratch/core.spice r]
+  set lines [split [string trim [read $channel]] "\n"]
+  close $channel
+  return [lrange $lines 1 end]
+}
+set magic ".subckt core a b avss\nX1 a b e1 avss npn13g2 nx=4\nX2 e1 avss avss rppd l=3u w=0.5u\nC1 a avss 1.5f\n.ends core\n"
+check extracted_core_selft_off {lindex [extracted_core $magic] 1} "X1 a b e1 avss npn13g2 nx=4 selft=0"
+check extracted_core_rest_kept {lrange [extracted_core $magic] 2 end} [list "X2 e1 avss avss rppd l=3u w=0.5u" "C1 a avss 1.5f" ".ends core"]
+check_error extracted_core_short_line {extracted_core [string map {"e1 avss npn13g2" "avss npn13g2"} $magic]} "*not understood*"
+check_error extracted_core_no_capacitance {extracted_core [string map {"C1 a avss 1.5f\n" ""} $magic]} "*no extracted capacitance*"
+check_error extracted_core_no_transistor {extracted_core [string map {"npn13g2 nx=4" "pnpmpa a=1p"} $magic]} "*no npn13G2*"
+check_error extracted_core_missing {exec tclsh scripts/extracted_core.tcl $scratch/absent.spice $scratch/core.spice} "*cannot read*"
+
+# the input buffer as its generator writes it
+exec tclsh spice/core/skarn_inbuf.tcl $scratch/skarn_inbuf.spice
+check inbuf_generated {expr {[read_text $scratch/skarn_inbuf.spice] eq [read_text spice/core/skarn_inbuf.spice]}} 1
+check inbuf_units {llength [regexp -all -inline -line {^xq[0-9][pn]?\S* .*npn13G2} [read_text $scratch/skarn_inbuf.spice]]} 156
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,11 +1,10 @@
 * skarn_inbuf
+* written by spice/core/skarn_inbuf.tcl, which types out the rows of unit instances; do not edit
 
 .subckt skarn_inbuf inp inn a an vba cp cpr cn cnr vcm vbp vbn vcn en enb avdd avss
 
 * the kit draws each npn13G2 instance's area on its own whatever its Nx, and a MOS's length with a
 * fixed error, so every matched device here is a row of separate instances
-* the rows of unit instances were typed out by a short loop and then edited by hand for the
-* drawn resistor folds; the loop is not kept
 
 * pin reference, shared by both pins so that its own mismatch is common
 xm0 ref vbp avdd avdd sg13_hv_pmos w=16u l=1u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u   $ 2 Iu, one for each unit below

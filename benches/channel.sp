@@ -5,8 +5,10 @@ skarn-sense channel: off, wake at 200 uA, steps to +-400 uA, off, with the seque
 vavdd avdd 0 pwl(0 0 50n {vdd})
 vdvdd dvdd 0 pwl(0 0 50n {dvdd})
 
-* 20 MHz clock from a pad driver, reset released at 0.2 us, en from 0.5 to 5.0 us
-vclk clkpad 0 pulse(0 {dvdd} 20n 0.2n 0.2n 24.8n 50n)
+* 20 MHz clock from a pad driver with 1 ns edges, reset released at 0.2 us, en from 0.5 to 5.0 us;
+* with 0.2 ns edges the slow run on the extracted core stopped at the edge at 1.72 us, during the
+* clamp release
+vclk clkpad 0 pulse(0 {dvdd} 20n 1n 1n 24n 50n)
 rclk clkpad clk 50
 cclk clk 0 0.5p
 vrst rst_n 0 pwl(0 0 200n 0 201n {dvdd})

@@ -217,3 +217,14 @@ cost q2 its headroom (0.118 V at slow) and raise the offset sigma to 2.43 uA. No
 The benches now simulate the extracted core, whose wiring capacitance carries the run through
 the saturation, and every wake row holds on it at slow. The saturation itself is a property of
 the circuit at the release and is listed in the design review.
+
+The channel's clock edge during the release
+-------------------------------------------
+
+With the extracted core in every bench, the channel bench at slow stopped with "timestep too
+small" at 1.72 us on the output stage (xgain2's q14p), the first clock edge of 0.2 ns after the
+clamp release, while the saturation of the entry above still lasted; every channel row then had
+no figure at slow. method=trap stopped on the same edge. A pad driver's clock edges of 1 ns
+carried the run (`signoff sim signoff/skarn.toml channel --corner slow`: settling 1.316 us,
+READY after settling 0.205 us, highest Vce 1.129 V, 2.168 kOhm, 2.84 mW), with the 1 ns step
+limit that the fast corner needs kept. The sequencer's timing does not depend on the edge.

@@ -121,13 +121,14 @@ their emitter resistors fill five bands of the core's width.
 Characteristics
 ---------------
 
-The characteristics are those of the README's results table, from the schematic, in the
-sign-off run named there. In short: transimpedance 1.991 kOhm at typical (1.821 to 2.168 kOhm
-over the corners), bandwidth 51.9 to 68.3 MHz without peaking, THD -87.6 dB or better at 1 MHz
-and full scale, dynamic range 68.2 dB or more, 4.2 mW at typical, 18 nA in power-down at the
-fast corner, and an untrimmed offset of 1.2 to 1.9 uA sigma. A full-scale step with 2 ns edges
-slews at 15.7 to 45.8 V/us and overshoots by 22 to 28 %. At +-800 uA the outputs deliver at
-least 272 uA each and return within 1 % of full scale in 0.10 us.
+The characteristics are those of the README's results table, in the sign-off run named there,
+with skarn_core simulated as its extracted netlist and the other blocks as schematics. In
+short: transimpedance 1.991 kOhm at typical (1.821 to 2.168 kOhm over the corners), bandwidth
+54.0 to 72.4 MHz without peaking, THD -87.2 dB or better at 1 MHz and full scale, dynamic range
+68.3 dB or more, 4.2 mW at typical, 17 nA in power-down at the fast corner, and an untrimmed
+offset of 1.9 to 2.8 uA sigma. A full-scale step with 2 ns edges slews at 15.7 to 45.4 V/us and
+overshoots by 24 to 31 %. At +-800 uA the outputs deliver at least 272 uA each and return
+within 1 % of full scale in 0.12 us.
 
 Limitations
 -----------
@@ -135,9 +136,10 @@ Limitations
 - Every npn13G2 is simulated with selft=0, because the kit's self-heating network returns
   NaN in ngspice at zero current and in overload. The hottest device dissipates about
   0.3 mW, about 3 K of self-heating.
-- The figures come from the schematic. The drawn core's extracted netlist does not yet reach
-  an operating point in ngspice, so no figure of the extracted core is given, and the
-  schematic is simulated without the estimated wire loads that it carried before it was
-  drawn.
+- The extracted netlist holds wiring capacitance only, with no wire resistance. The stability
+  bench runs on a schematic copy of the core without wiring, because it needs the loop joints
+  that the drawn core does not bring out.
+- The untrimmed offset misses the 2 uA stretch target on the extracted core (2.31 uA sigma at
+  typical over 20 samples).
 - A full-scale step with 2 ns edges slews and overshoots (see the step bench's figures in the
   README's run).

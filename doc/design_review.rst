@@ -171,8 +171,12 @@ Figures come from the sign-off run named in the README unless a row names anothe
      - Extracted npn13G2 carry the kit's default self-heating, and the extracted netlist is
        flat, so the schematic's nodesets miss its inner nodes.
      - low
-     - The nodesets and the Vce probe lists are also written with the flat names.
-     - ac and thd on the extracted core at every corner.
+     - The benches take the core as Magic's netlist with selft=0 added to every npn13G2, as in
+       the schematic; the nodesets come from the startup bench run on that netlist and the Vce
+       probe lists are walked on it, so both carry the flat names.
+     - every bench but stability on the extracted core at every corner in the sign-off run;
+       the ac bench at typical with Magic's netlist as extracted (selft=1) gave 61.03 MHz
+       against 61.04 MHz with selft=0.
    * - D8
      - Split into drawn segments, Rf gains two contact ends a segment.
      - medium

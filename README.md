@@ -45,41 +45,49 @@ own whatever its Nx.
 
 ## Results
 
-Figures from the schematic; the drawn core is DRC clean and matches in LVS, but no figure of
-its extracted netlist exists yet (see signoff/pending). They come from `signoff run
-signoff/skarn.toml` in the clean-clone run of `.ci/run` on this machine before the last
-commit, whose run folder held them in build/signoff/skarn/spec; the circuits and decks of
-that run are those of the last commit. Slow is ss, wcs passives and HBT, 2.375 V, -40 C; fast
-is ff, bcs, 2.625 V, 105 C.
+The figures below come from `signoff run signoff/skarn.toml` and `signoff run
+signoff/skarn_core.toml` in the clean-clone run of `.ci/run` on this machine before the last
+commit (20 min 4 s), whose run folders held them in build/signoff/skarn/spec and
+build/signoff/skarn_core/spec; the circuits and decks of that run are those of the last commit.
+Every bench simulates skarn_core as the netlist extracted from the drawn core (Magic through
+`signoff extract`, with the npn13G2 self-heating switched off by scripts/extracted_core.tcl) and
+the bias, level shifters, pin ties and synthesised sequencer as schematics, except the
+stability bench, which carries its own schematic copy of the core with the loop joints. The
+models configuration's table prints every row as met "on the schematic", while its run notes and
+each deck's cells.spice name skarn_core as extracted by the project. Slow is ss, wcs passives
+and HBT, 2.375 V, -40 C; fast is ff, bcs, 2.625 V, 105 C.
 
-| Row | Limit | Slow | Typical | Fast |
-|---|---|---|---|---|
-| -3 dB transimpedance bandwidth (ac) | >= 40 MHz | 51.9 | 58.0 | 68.3 |
-| THD, 1 MHz, 400 uA peak (thd) | <= -50 dB | -87.6 | -97.9 | -104.9 |
-| dynamic range, 1 kHz to 20 MHz (noise) | >= 60 dB | 71.2 | 69.6 | 68.2 |
-| active power (channel) | <= 6 mW | | 4.20 | |
-| settling to 1 % after en, 200 uA (channel) | <= 2 us | 1.30 | 1.24 | 1.21 |
-| READY after en (channel) | <= 2 us | 1.52 | 1.52 | 1.52 |
-| READY after settling (channel, project row) | >= 0 us | 0.22 | 0.28 | 0.31 |
-| power-down current (power_down) | <= 2 uA | | | 0.018 |
-| highest npn13G2 Vce, wake and power-down (channel) | <= 1.5 V | 1.16 | 1.18 | 1.16 |
-| transimpedance, +-400 uA (channel) | 1.94 to 2.06 kOhm at tt, 1.76 to 2.24 | 2.168 | 1.991 | 1.821 |
-| differential loop phase margin (stability) | >= 45 deg | 61.1 | 64.5 | 65.6 |
-| common-mode and buffer loop phase margin, worst (stability) | >= 45 deg | 62.7 | 58.2 | 57.1 |
-| bias start-up (startup) | <= 1 us | 0.66 | 0.45 | 0.34 |
-| wake at +-400 uA: Vce, READY after settling, clamped and power-down vod (wake, project rows) | 1.5 V, 0 us, 50 mV, 50 mV | no figure (pending) | 1.165, 0.27, 4.5, 5.2 | 1.148, 0.31, 6.6, 7.6 |
-| power-up with +200 uA per pin, highest Vce (supply_order, project row) | <= 1.5 V | 1.257 | | |
-| q2 headroom, +200 uA per pin (headroom, project row) | >= 0.12 V | 0.151 | | |
-| overload +-800 uA: Vce, recovery, drive (step, project rows) | 1.5 V, 0.5 us, 270 uA | 1.017, 0.103, 271.9 | 0.898, 0.074, 397.3 | 0.821, 0.035, 400.0 |
-| full-scale step slew and overshoot (step, figures) | | 15.7 V/us, 22.0 % | 27.5 V/us, 25.6 % | 45.8 V/us, 27.5 % |
-| offset sigma, 20 samples (offset, stretch) | <= 2 uA | 1.17 | 1.50 | 1.94 |
-| THD at typical (thd, stretch) | <= -60 dB | | -97.9 | |
+| Row (bench) | Limit | Slow | Typical | Fast | Netlist |
+|---|---|---|---|---|---|
+| -3 dB transimpedance bandwidth (ac) | >= 40 MHz | 54.0 | 61.0 | 72.4 | extracted core |
+| THD, 1 MHz, 400 uA peak (thd) | <= -50 dB | -87.2 | -97.5 | -104.5 | extracted core |
+| dynamic range, 1 kHz to 20 MHz (noise) | >= 60 dB | 71.2 | 69.6 | 68.3 | extracted core |
+| active power (channel) | <= 6 mW | | 4.20 | | extracted core |
+| settling to 1 % after en, 200 uA (channel) | <= 2 us | 1.32 | 1.25 | 1.21 | extracted core |
+| READY after en (channel) | <= 2 us | 1.52 | 1.52 | 1.52 | extracted core |
+| READY after settling (channel, project row) | >= 0 us | 0.21 | 0.27 | 0.31 | extracted core |
+| power-down current (power_down) | <= 2 uA | | | 0.017 | extracted core |
+| highest npn13G2 Vce, wake and power-down (channel) | <= 1.5 V | 1.13 | 1.15 | 1.14 | extracted core |
+| transimpedance, +-400 uA (channel) | 1.94 to 2.06 kOhm at tt, 1.76 to 2.24 | 2.168 | 1.991 | 1.821 | extracted core |
+| differential loop phase margin (stability) | >= 45 deg | 61.1 | 64.5 | 65.6 | schematic copy |
+| common-mode and buffer loop phase margin, worst (stability) | >= 45 deg | 62.7 | 58.2 | 57.1 | schematic copy |
+| bias start-up (startup) | <= 1 us | 0.66 | 0.44 | 0.32 | extracted core |
+| wake at +-400 uA, worst sign: Vce, READY after settling, clamped and power-down vod (wake, project rows) | 1.5 V, 0 us, 50 mV, 50 mV | 1.135, 0.157, 3.5, 3.5 | 1.149, 0.258, 4.5, 5.2 | 1.139, 0.298, 6.6, 7.6 | extracted core |
+| power-up with +200 uA per pin, highest Vce (supply_order, project row) | <= 1.5 V | 1.184 | | | extracted core |
+| q2 headroom, +200 uA per pin (headroom, project row) | >= 0.12 V | 0.151 | | | extracted core |
+| overload +-800 uA, worst sign: Vce, recovery, drive (step, project rows) | 1.5 V, 0.5 us, 270 uA | 1.027, 0.117, 271.9 | 0.899, 0.078, 397.3 | 0.824, 0.037, 400.0 | extracted core |
+| full-scale step slew and overshoot, +400 uA (step, figures) | | 15.7 V/us, 23.9 % | 27.3 V/us, 27.9 % | 45.2 V/us, 30.4 % | extracted core |
+| offset sigma, 20 samples (offset, stretch) | <= 2 uA | 1.89 | 2.31 | 2.81 | extracted core |
+| THD at typical (thd, stretch) | <= -60 dB | | -97.5 | | extracted core |
 
-The drawn core (signoff/skarn_core.toml, kind analog) has zero DRC errors and an LVS match,
-246 um by 507 um, and the project's rule measurement (make rules) finds no LU.b or wide-metal
-violation, with every N+ region within 11.1 um of a substrate tie. The model, logic and flow
-rows are not built yet. Runs outside CI (crossings, supply order, power-up with pin current)
-are in doc/verification.rst.
+The drawn core (signoff/skarn_core.toml, kind analog) has zero DRC errors and an LVS match. Its
+own row, the bandwidth with the extracted core in skarn_afe, is met at every corner (54.0 MHz at
+slow). It measures 248.6 um by 329.1 um (81,811 um2) against the 62,500 um2 of the floorplan,
+which stays unmet with the three recorded attempts in signoff/pending. The project's rule
+measurement (make rules) finds no LU.b or wide-metal violation, with every N+ region within
+11.1 um of a substrate tie. The offset stretch rows are missed on the extracted core (1.50 uA at
+tt on the schematic). The model, logic and flow rows are not built yet. Runs outside CI
+(crossings, supply order, power-up with pin current) are in doc/verification.rst.
 
 Rows that are not met yet, and every part that is not built yet, are listed in signoff/pending
 with their figures and reasons.
@@ -92,6 +100,8 @@ On a fresh machine with the IHP SG13G2 kit under $PDK_ROOT:
     make test         # the measurement tests, the layout rule tests and `make rules`, then
                       # `signoff run` on every configuration in signoff/
     make gds          # draws the core: build/gds/skarn_core.gds
+    make pex          # extracts the drawn core for the benches: build/pex/skarn_core.spice
+    make inbuf        # types out the input buffer's rows of unit npn13G2 (spice/core/skarn_inbuf.spice)
     make rules        # LU.b and the wide-metal spacing rules measured on the drawn core
     make picture      # doc/skarn_core_layout.png, written from the drawn core
     make crossings    # outside CI: ac, startup and channel at the crossings of the corners
@@ -99,9 +109,11 @@ On a fresh machine with the IHP SG13G2 kit under $PDK_ROOT:
 
 `make` alone builds everything that the benches include: the sequencer synthesised by Yosys
 to sg13g2_stdcell and written as a SPICE subcircuit (build/skarn_seq), the Vce probe lists of
-the transient benches (build/probes), the operating-point hints of the skarn_afe benches
-(build/nodeset.inc, from the startup bench at each corner) and the drawn core
-(build/gds/skarn_core.gds, by layout/skarn_core.py in $PYTHON_EXE with the klayout module).
+the transient benches (build/probes, walked on the extracted core), the drawn core
+(build/gds/skarn_core.gds, by layout/skarn_core.py in $PYTHON_EXE with the klayout module), its
+extracted netlist (build/pex/skarn_core.spice) and the operating-point hints of the skarn_afe
+benches, from the startup bench at each corner, once on the extracted core (build/nodeset.inc)
+and once on the schematic for the stability bench's copy (build/nodeset_schematic.inc).
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice 45, Yosys
 (read_slang built in), Tcl 8.6, Python with the klayout module (as $PYTHON_EXE; .ci/run
@@ -115,11 +127,11 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pend
 | Path | Contents |
 |---|---|
 | spice/ | hand-written subcircuits: skarn_bias, skarn_ls, skarn_pintie, skarn_core, skarn_afe, skarn_channel |
-| spice/core/ | the sub-blocks of skarn_core; the unit rows of skarn_inbuf were typed out by a loop and then edited by hand |
+| spice/core/ | the sub-blocks of skarn_core, hand-written, except skarn_inbuf.spice, which skarn_inbuf.tcl beside it writes |
 | layout/ | skarn_core.py (the drawn core), rules.py (LU.b and wide-metal spacing), picture.py |
 | rtl/ | skarn_seq.sv, the wake sequencer |
 | benches/ | ngspice decks, their Tcl post scripts, the measurement library (measure.tcl) and outside_ci.toml for the runs kept outside CI |
-| scripts/ | synthesis (synth_seq.tcl), gate netlist to SPICE (blif2spice.tcl), Vce probe lists (vce_probes.tcl), nodesets (nodesets.tcl) |
+| scripts/ | synthesis (synth_seq.tcl), gate netlist to SPICE (blif2spice.tcl), Vce probe lists (vce_probes.tcl), nodesets (nodesets.tcl), the extracted core for the benches (extracted_core.tcl) |
 | signoff/ | skarn.toml (kind models), skarn_core.toml (the drawn core, kind analog), the locked limits (skarn.limits.toml) and the pending list |
 | tests/ | run.tcl for the measurement code and the stability bench's copies, rules_test.py for the rule measurement, faults/ for planted faults |
 | doc/ | datasheet, design review, design failures, verification runs outside CI, the layout picture (generated by `make picture`) |

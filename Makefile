@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 CORE_GDS  := build/gds/skarn_core.gds
 CORE_PEX  := build/pex/skarn_core.spice
 
-.PHONY: all seq probes nodesets test channel plots clean gds pex rules picture crossings supplies inbuf
+.PHONY: all seq probes nodesets test channel plots clean gds pex rules picture crossings supplies inbuf flow
 
 SPICE     := $(wildcard spice/*.spice spice/core/*.spice)
 
@@ -75,6 +75,10 @@ test: all
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+
+# the sequencer through the kit's stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	tclsh scripts/flow.tcl build/flow
 
 # the input buffer's rows of unit instances are typed out by a script beside the netlist
 inbuf:

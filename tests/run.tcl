@@ -301,5 +301,57 @@ exec tclsh spice/core/skarn_inbuf.tcl $scratch/skarn_inbuf.spice
 check inbuf_generated {expr {[read_text $scratch/skarn_inbuf.spice] eq [read_text spice/core/skarn_inbuf.spice]}} 1
 check inbuf_units {llength [regexp -all -inline -line {^xq[0-9][pn]?\S* .*npn13G2} [read_text $scratch/skarn_inbuf.spice]]} 156
 
+# reports of the OpenROAD flow
+source scripts/flow_reports.tcl
+set timing "Startpoint: en_meta (rising edge-triggered flip-flop clocked by clk)\n            0.6048   slack (MET)\n\nworst slack max 38.8068\nworst slack min 0.1088\n"
+write_file $scratch/timing.rpt $timing
+check flow_slacks {flowreport::slacks $scratch/timing.rpt} {setup 38.8068 hold 0.1088}
+write_file $scratch/timing_negative.rpt "worst slack max -1.2500\nworst slack min 0.3000\n"
+check flow_slacks_sign {dict get [flowreport::slacks $scratch/timing_negative.rpt] setup} -1.25
+check flow_worst_fast_last {flowreport::worst {slow 0.6069 fast 0.1088}} 0.1088
+check flow_worst_fast_first {flowreport::worst {fast 0.1088 slow 0.6069}} 0.1088
+check flow_worst_negative {flowreport::worst {slow 0.3 fast -0.2}} -0.2
+check_error flow_worst_empty {flowreport::worst {}} "*no corner*"
+check_error flow_slacks_missing {flowreport::slacks $scratch/absent.rpt} "*no report*"
+write_file $scratch/timing_inf.rpt "worst slack max INF\nworst slack min 0.1\n"
+check_error flow_slacks_unconstrained {flowreport::slacks $scratch/timing_inf.rpt} "*not a number*"
+write_file $scratch/timing_short.rpt "worst slack max 38.8068\n"
+check_error flow_slacks_no_hold {flowreport::slacks $scratch/timing_short.rpt} "*no hold slack*"
+write_file $scratch/timing_twice.rpt "worst slack max 1.0\nworst slack min 0.1\nworst slack min 0.2\n"
+check_error flow_slacks_twice {flowreport::slacks $scratch/timing_twice.rpt} "*two hold*"
+
+set markers "violation type: Metal Spacing\n\tsrcs: net:_17_\n\tbbox = (74.3000, 69.4450) - (74.5050, 69.6200) on Layer Metal2\nviolation type: Short\n\tsrcs: net:_03_ net:_21_\n\tbbox = (30.1000, 40.2000) - (30.3000, 40.4000) on Layer Metal3\n"
+write_file $scratch/route_drc.rpt $markers
+write_file $scratch/route.log "\[INFO DRT-0199\]   Number of violations = 9.\n\[INFO DRT-0199\]   Number of violations = 2.\n"
+check flow_route_markers {flowreport::route_violations $scratch/route_drc.rpt $scratch/route.log} 2
+write_file $scratch/route_clean.rpt ""
+write_file $scratch/route_clean.log "\[INFO DRT-0199\]   Number of violations = 9.\n\[INFO DRT-0199\]   Number of violations = 0.\n"
+check flow_route_clean {flowreport::route_violations $scratch/route_clean.rpt $scratch/route_clean.log} 0
+check_error flow_route_count_differs {flowreport::route_violations $scratch/route_clean.rpt $scratch/route.log} "*0 markers*counts 2*"
+write_file $scratch/route_garbled.rpt "violation type: Short\nbbox = (1, 2) - (3, 4)\n"
+check_error flow_route_garbled {flowreport::route_violations $scratch/route_garbled.rpt $scratch/route.log} "*line 2 is not understood*"
+write_file $scratch/route_nocount.log "\[INFO DRT-0195\] Start detail routing.\n"
+check_error flow_route_no_count {flowreport::route_violations $scratch/route_clean.rpt $scratch/route_nocount.log} "*no count*"
+check_error flow_route_missing {flowreport::route_violations $scratch/absent.rpt $scratch/route.log} "*no report*"
+
+write_file $scratch/antenna.log "\[INFO ANT-0002\] Found 3 net violations.\n\[INFO ANT-0001\] Found 4 pin violations.\n\[INFO ANT-0002\] Found 1 net violations.\n\[INFO ANT-0001\] Found 2 pin violations.\n"
+check flow_antenna_last_check {flowreport::antenna_violations $scratch/antenna.log} 3
+check_error flow_antenna_none {flowreport::antenna_violations $scratch/route.log} "*no antenna check*"
+check_error flow_antenna_missing {flowreport::antenna_violations $scratch/absent.log} "*no report*"
+
+set item " <item>\n  <category>'M1.b'</category>\n  <values>\n   <value>edge-pair: (0,0;1,0)/(0,1;1,1)</value>\n  </values>\n </item>\n"
+write_file $scratch/drc.lyrdb "<?xml version=\"1.0\"?>\n<report-database>\n <categories>\n </categories>\n <items>\n$item$item </items>\n</report-database>\n"
+check flow_drc_items {flowreport::drc_items $scratch/drc.lyrdb} 2
+write_file $scratch/drc_clean.lyrdb "<report-database>\n <items>\n </items>\n</report-database>\n"
+check flow_drc_clean {flowreport::drc_items $scratch/drc_clean.lyrdb} 0
+write_file $scratch/drc_cut.lyrdb "<report-database>\n <items>\n$item"
+check_error flow_drc_truncated {flowreport::drc_items $scratch/drc_cut.lyrdb} "*not a complete*"
+check_error flow_drc_missing {flowreport::drc_items $scratch/absent.lyrdb} "*no report*"
+
+# the flow script refuses to start without its tools and folders
+check_error flow_no_flow_home {exec env -u FLOW_HOME tclsh scripts/flow.tcl $scratch/flow} "*FLOW_HOME is not set*"
+check_error flow_work_in_flow_home {exec tclsh scripts/flow.tcl $env(FLOW_HOME)/skarn} "*outside*"
+check_error flow_work_committed {exec tclsh scripts/flow.tcl flow/work} "*under build/*"
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

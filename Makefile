@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 CORE_GDS  := build/gds/skarn_core.gds
 CORE_PEX  := build/pex/skarn_core.spice
 
-.PHONY: all seq probes nodesets test channel plots clean gds pex rules picture crossings supplies inbuf flow
+.PHONY: all seq probes nodesets test channel plots clean gds pex rules picture crossings supplies inbuf flow coa
 
 SPICE     := $(wildcard spice/*.spice spice/core/*.spice)
 
@@ -122,6 +122,18 @@ supplies: all
 	    tail -n 3 build/supplies.$$name.$$corner.log; \
 	  done; \
 	done
+
+# outside CI: the core's amplifier open loop on the schematic, for the comparison with the published
+# COA, and the supply rejection of the channel with 20 mismatch samples at typical
+coa: all
+	for corner in tt slow fast; do \
+	  signoff sim benches/outside_ci.toml coa --corner $$corner --schematic --out build/coa/$$corner > build/coa.$$corner.log 2>&1; \
+	  tail -n 2 build/coa.$$corner.log; \
+	  signoff sim benches/outside_ci.toml supply_rejection --corner $$corner --out build/supply_rejection/$$corner > build/supply_rejection.$$corner.log 2>&1; \
+	  tail -n 2 build/supply_rejection.$$corner.log; \
+	done
+	signoff sim benches/outside_ci.toml supply_rejection --corner tt --samples 20 --out build/supply_rejection/tt_mismatch > build/supply_rejection.tt_mismatch.log 2>&1
+	tail -n 2 build/supply_rejection.tt_mismatch.log
 
 # datasheet plots from the last sign-off run (needs gnuplot; not part of the tests)
 plots:

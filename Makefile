@@ -136,8 +136,10 @@ coa: all
 	tail -n 2 build/supply_rejection.tt_mismatch.log
 
 # datasheet plots from the last sign-off run (needs gnuplot; not part of the tests)
+RUN ?= build/signoff/skarn/spec
 plots:
-	gnuplot -e "run='build/signoff/skarn/spec'" scripts/plots.gp
+	mkdir -p doc/img
+	gnuplot -e "run='$(RUN)'" scripts/plots.gp
 
 clean:
 	rm -rf build

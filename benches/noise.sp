@@ -15,6 +15,8 @@ let iavdd_ma = -i(vavdd) * 1e3
 print iavdd_ma
 
 noise v(outp,outn) iin dec 20 1k 20meg
+setplot noise1
+wrdata noise_out.txt onoise_spectrum
 setplot noise2
 * referred to the differential input current, twice the source's own current
 let in_rms_na = 2 * inoise_total * 1e9

@@ -5,7 +5,7 @@ set terminal pngcairo size 720,420 font ",10"
 set grid
 
 set output "doc/img/transimpedance.png"
-set title "skarn-sense transimpedance, skarn_afe schematic (ac bench)"
+set title "skarn-sense transimpedance (ac bench, extracted core)"
 set logscale x
 set xlabel "frequency (Hz)"
 set ylabel "|Vod / Iin| (dB Ohm)"
@@ -22,3 +22,24 @@ set ylabel "Vod (V)"
 set yrange [-1:1]
 set arrow 1 from 0.5,-1 to 0.5,1 nohead dt 2
 plot run."/channel/tt/channel_vod.txt" using ($1*1e6):2 with lines lw 2 title "Voutp - Voutn"
+
+set output "doc/img/wake.png"
+set title "skarn-sense wake at +-400 uA: en at 0.5 us, off at 2.8 us (wake bench, extracted core)"
+set xlabel "time (us)"
+set ylabel "Vod (V)"
+set yrange [-1:1]
+set arrow 1 from 0.5,-1 to 0.5,1 nohead dt 2
+set arrow 2 from 2.8,-1 to 2.8,1 nohead dt 2
+plot for [corner in "slow tt fast"] run."/wake/".corner."_iwake_200u/wake_vod.txt" using ($1*1e6):2 with lines lw 2 title corner." +400 uA", \
+     for [corner in "slow tt fast"] run."/wake/".corner."_iwake_-200u/wake_vod.txt" using ($1*1e6):2 with lines lw 2 dt 3 title corner." -400 uA"
+unset arrow 1
+unset arrow 2
+
+set output "doc/img/noise.png"
+set title "skarn-sense differential output noise density (noise bench, extracted core)"
+set logscale xy
+set xlabel "frequency (Hz)"
+set ylabel "output noise (V/sqrt(Hz))"
+set yrange [*:*]
+plot for [corner in "slow tt fast"] run."/noise/".corner."/noise_out.txt" using 1:2 with lines lw 2 title corner
+unset logscale

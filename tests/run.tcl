@@ -353,5 +353,26 @@ check_error flow_no_flow_home {exec env -u FLOW_HOME tclsh scripts/flow.tcl $scr
 check_error flow_work_in_flow_home {exec tclsh scripts/flow.tcl $env(FLOW_HOME)/skarn} "*outside*"
 check_error flow_work_committed {exec tclsh scripts/flow.tcl flow/work} "*under build/*"
 
+# the datasheet's electrical table
+source scripts/electrical_table.tcl
+write_file $scratch/values.csv "row,where,value,unit,netlist\nwake_vce,tt iwake=200u,1.1487,V,schematic\nwake_vce,tt iwake=-200u,1.1417,V,schematic\nbandwidth,slow,54.03,MHz,schematic\nbandwidth,tt,61.04,MHz,schematic\noffset_sigma,\"tt, sigma of 20 samples\",2.306,,schematic\n"
+set values [electrical::read_values $scratch/values.csv]
+check electrical_worst_max_first {electrical::worst $values wake_vce tt max} 1.1487
+check electrical_worst_min_second {electrical::worst $values wake_vce tt min} 1.1417
+write_file $scratch/values_swapped.csv "row,where,value,unit,netlist\nwake_vce,tt iwake=-200u,1.1417,V,schematic\nwake_vce,tt iwake=200u,1.1487,V,schematic\n"
+set swapped [electrical::read_values $scratch/values_swapped.csv]
+check electrical_worst_max_second {electrical::worst $swapped wake_vce tt max} 1.1487
+check electrical_worst_min_first {electrical::worst $swapped wake_vce tt min} 1.1417
+check electrical_corner_apart {electrical::worst $values bandwidth slow min} 54.03
+check electrical_quoted_where {electrical::worst $values offset_sigma tt max} 2.306
+check electrical_not_run {electrical::worst $values bandwidth fast min} {}
+check_error electrical_missing_row {electrical::worst $values thd tt max} "*no row thd*"
+check_error electrical_missing_file {electrical::read_values $scratch/absent.csv} "*no file*"
+write_file $scratch/values_garbled.csv "row,where,value,unit,netlist\nbandwidth,tt,61.0x,MHz,schematic\n"
+check_error electrical_garbled {electrical::read_values $scratch/values_garbled.csv} "*not a number*"
+write_file $scratch/values_nocorner.csv "row,where,value,unit,netlist\nbandwidth,typical,61.0,MHz,schematic\n"
+check_error electrical_no_corner {electrical::read_values $scratch/values_nocorner.csv} "*names no corner*"
+check_error electrical_no_header {electrical::read_values $scratch/values_nocorner.csv.absent} "*no file*"
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 CORE_GDS  := build/gds/skarn_core.gds
 CORE_PEX  := build/pex/skarn_core.spice
 
-.PHONY: all seq probes nodesets test channel plots clean gds pex rules picture crossings supplies inbuf flow coa
+.PHONY: all seq probes nodesets test channel model plots clean gds pex rules picture crossings supplies inbuf flow coa
 
 SPICE     := $(wildcard spice/*.spice spice/core/*.spice)
 
@@ -66,6 +66,9 @@ $(SEQ_BUILD)/skarn_seq.spice: $(SEQ_BUILD)/skarn_seq.blif scripts/blif2spice.tcl
 
 channel: all
 	signoff sim signoff/skarn.toml channel --corner tt
+
+model: all
+	signoff sim signoff/skarn.toml model --corner tt
 
 test: all
 	tclsh tests/run.tcl

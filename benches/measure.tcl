@@ -280,3 +280,131 @@ proc measure::overshoot_pct {times values start until initial final} {
   if {$seen < 2} { fail "no samples between $start and $until s" }
   return [expr {100.0 * $peak}]
 }
+
+# frequency at which a response first falls a number of dB below its first point, interpolated
+# on a log frequency scale
+proc measure::corner_frequency {frequencies magnitudes {drop_db 3.0}} {
+  if {[llength $frequencies] != [llength $magnitudes] || [llength $frequencies] < 2} { fail "response record is empty or uneven" }
+  set reference [lindex $magnitudes 0]
+  if {$reference <= 0} { fail "the response is zero at its first point" }
+  set previous ""
+  foreach f $frequencies magnitude $magnitudes {
+    if {$f <= 0 || $magnitude <= 0} { fail "the response holds a point that is not positive: $f Hz, $magnitude" }
+    set level [expr {20.0 * log10($magnitude / $reference)}]
+    if {$previous ne "" && $level <= -$drop_db} {
+      lassign $previous f0 level0
+      set share [expr {($level0 + $drop_db) / ($level0 - $level)}]
+      return [expr {exp(log($f0) + $share * (log($f) - log($f0)))}]
+    }
+    set previous [list $f $level]
+  }
+  fail "the response never falls $drop_db dB inside the record"
+}
+
+# three columns of a response, frequency and the real and imaginary parts, as frequencies and
+# magnitudes
+proc measure::response {path} {
+  set frequencies {}
+  set magnitudes {}
+  foreach row [read_table $path 3] {
+    lassign $row f real imaginary
+    lappend frequencies $f
+    lappend magnitudes [expr {hypot($real, $imaginary)}]
+  }
+  return [list $frequencies $magnitudes]
+}
+
+# w0 and Q of 1 / (1 + s / (w0 Q) + s^2 / w0^2), fitted by least squares to the magnitude of a
+# response relative to its first point, up to a frequency: 1 / |H|^2 - 1 = c1 w^2 + c2 w^4
+proc measure::two_pole_fit {frequencies magnitudes f_max} {
+  if {[llength $frequencies] != [llength $magnitudes]} { fail "response record is uneven" }
+  set reference [lindex $magnitudes 0]
+  if {$reference eq "" || $reference <= 0} { fail "the response is empty or zero at its first point" }
+  set scale [expr {2.0 * acos(-1) * $f_max}]
+  set sums {0.0 0.0 0.0 0.0 0.0}
+  set points 0
+  foreach f $frequencies magnitude $magnitudes {
+    if {$f > $f_max} { break }
+    if {$magnitude <= 0} { fail "the response is zero at $f Hz" }
+    set x [expr {(2.0 * acos(-1) * $f / $scale) ** 2}]
+    set y [expr {($reference / $magnitude) ** 2 - 1.0}]
+    lset sums 0 [expr {[lindex $sums 0] + $x * $x}]
+    lset sums 1 [expr {[lindex $sums 1] + $x * $x * $x}]
+    lset sums 2 [expr {[lindex $sums 2] + $x ** 4}]
+    lset sums 3 [expr {[lindex $sums 3] + $x * $y}]
+    lset sums 4 [expr {[lindex $sums 4] + $x * $x * $y}]
+    incr points
+  }
+  if {$points < 3} { fail "fewer than three points up to $f_max Hz" }
+  lassign $sums s2 s3 s4 sy1 sy2
+  set determinant [expr {$s2 * $s4 - $s3 * $s3}]
+  if {$determinant <= 0} { fail "the fit is singular" }
+  set c1 [expr {($sy1 * $s4 - $sy2 * $s3) / $determinant / $scale ** 2}]
+  set c2 [expr {($s2 * $sy2 - $s3 * $sy1) / $determinant / $scale ** 4}]
+
+  # the second pole must show inside the range, not as a rounding error
+  if {$c2 * $scale ** 4 < 0.01} { fail "the response falls as one pole up to $f_max Hz" }
+  set w0 [expr {$c2 ** -0.25}]
+  set damping [expr {$c1 * $w0 * $w0 + 2.0}]
+  if {$damping <= 0} { fail "the fitted poles have no damping" }
+  return [list $w0 [expr {1.0 / sqrt($damping)}]]
+}
+
+# coefficients of the least-squares cubic through a transfer curve, lowest order first
+proc measure::cubic_fit {inputs outputs} {
+  if {[llength $inputs] != [llength $outputs]} { fail "transfer curve is uneven" }
+  if {[llength $inputs] < 5} { fail "a cubic needs at least five points" }
+  set scale 0.0
+  foreach x $inputs { set scale [expr {max($scale, abs($x))}] }
+  if {$scale == 0} { fail "the transfer curve has no input range" }
+
+  # normal equations, scaled to the largest input
+  set matrix {}
+  for {set row 0} {$row < 4} {incr row} { lappend matrix {0.0 0.0 0.0 0.0 0.0} }
+  foreach x $inputs y $outputs {
+    set u [expr {$x / $scale}]
+    for {set row 0} {$row < 4} {incr row} {
+      for {set column 0} {$column < 4} {incr column} {
+        lset matrix $row $column [expr {[lindex $matrix $row $column] + $u ** ($row + $column)}]
+      }
+      lset matrix $row 4 [expr {[lindex $matrix $row 4] + $y * $u ** $row}]
+    }
+  }
+
+  # elimination with partial pivoting
+  for {set pivot 0} {$pivot < 4} {incr pivot} {
+    set best $pivot
+    for {set row [expr {$pivot + 1}]} {$row < 4} {incr row} {
+      if {abs([lindex $matrix $row $pivot]) > abs([lindex $matrix $best $pivot])} { set best $row }
+    }
+    if {abs([lindex $matrix $best $pivot]) < 1e-12 * [llength $inputs]} { fail "the cubic fit is singular" }
+    set swap [lindex $matrix $pivot]
+    lset matrix $pivot [lindex $matrix $best]
+    lset matrix $best $swap
+    for {set row 0} {$row < 4} {incr row} {
+      if {$row == $pivot} { continue }
+      set factor [expr {[lindex $matrix $row $pivot] / [lindex $matrix $pivot $pivot]}]
+      for {set column $pivot} {$column < 5} {incr column} {
+        lset matrix $row $column [expr {[lindex $matrix $row $column] - $factor * [lindex $matrix $pivot $column]}]
+      }
+    }
+  }
+  set coefficients {}
+  for {set order 0} {$order < 4} {incr order} {
+    lappend coefficients [expr {[lindex $matrix $order 4] / [lindex $matrix $order $order] / $scale ** $order}]
+  }
+  return $coefficients
+}
+
+# argument between low and high, bisected on a log scale over a fixed count of trials, at which a
+# rising function reaches a target; the nearer end where the target lies outside the range
+proc measure::fit_rising {command low high target {trials 10}} {
+  if {$low <= 0 || $high <= $low} { fail "the range $low to $high is not rising and positive" }
+  if {[{*}$command $low] >= $target} { return $low }
+  if {[{*}$command $high] <= $target} { return $high }
+  for {set trial 0} {$trial < $trials} {incr trial} {
+    set middle [expr {sqrt($low * $high)}]
+    if {[{*}$command $middle] < $target} { set low $middle } else { set high $middle }
+  }
+  return [expr {sqrt($low * $high)}]
+}

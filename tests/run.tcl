@@ -374,5 +374,100 @@ write_file $scratch/values_nocorner.csv "row,where,value,unit,netlist\nbandwidth
 check_error electrical_no_corner {electrical::read_values $scratch/values_nocorner.csv} "*names no corner*"
 check_error electrical_no_header {electrical::read_values $scratch/values_nocorner.csv.absent} "*no file*"
 
+# -3 dB point and two-pole fit of 1 / (1 + s / (w0 q) + s^2 / w0^2), from 100 kHz at 50 points a decade
+proc second_order {f0 q {gain 1.0}} {
+  set frequencies {}
+  set magnitudes {}
+  for {set n 0} {$n <= 200} {incr n} {
+    set x [expr {1e5 * 10 ** ($n / 50.0) / $f0}]
+    lappend frequencies [expr {$x * $f0}]
+    lappend magnitudes [expr {$gain / hypot(1.0 - $x * $x, $x / $q)}]
+  }
+  return [list $frequencies $magnitudes]
+}
+lassign [second_order 50e6 [expr {sqrt(0.5)}] 2000.0] frequencies magnitudes
+check corner_butterworth {measure::corner_frequency $frequencies $magnitudes} 50e6 0.2e6
+check fit_butterworth_w0 {lindex [measure::two_pole_fit $frequencies $magnitudes 62.5e6] 0} [expr {2 * acos(-1) * 50e6}] 1e5
+check fit_butterworth_q {lindex [measure::two_pole_fit $frequencies $magnitudes 62.5e6] 1} [expr {sqrt(0.5)}] 1e-4
+lassign [second_order 40e6 0.5] frequencies magnitudes
+check corner_double_pole {measure::corner_frequency $frequencies $magnitudes} [expr {40e6 * sqrt(sqrt(2) - 1)}] 0.2e6
+check fit_double_pole_w0 {lindex [measure::two_pole_fit $frequencies $magnitudes 40e6] 0} [expr {2 * acos(-1) * 40e6}] 1e5
+check fit_double_pole_q {lindex [measure::two_pole_fit $frequencies $magnitudes 40e6] 1} 0.5 1e-4
+lassign [second_order 60e6 0.9] frequencies magnitudes
+check fit_peaking_q {lindex [measure::two_pole_fit $frequencies $magnitudes 100e6] 1} 0.9 1e-4
+check corner_six_db {measure::corner_frequency $frequencies $magnitudes 6.0} [expr {60e6 * sqrt(1.0 - 0.5 / 0.81 + sqrt((1.0 - 0.5 / 0.81) ** 2 + 3.0))}] 0.3e6
+set one_pole {}
+foreach f $frequencies { lappend one_pole [expr {1.0 / hypot(1.0, $f / 50e6)}] }
+check_error fit_one_pole {measure::two_pole_fit $frequencies $one_pole 62.5e6} "*one pole*"
+check_error fit_too_few_points {measure::two_pole_fit $frequencies $magnitudes 1.05e5} "*fewer than three*"
+check_error corner_never_falls {measure::corner_frequency [lrange $frequencies 0 50] [lrange $magnitudes 0 50]} "*never falls*"
+check_error corner_uneven {measure::corner_frequency $frequencies [lrange $magnitudes 1 end]} "*uneven*"
+check_error corner_zero_reference {measure::corner_frequency $frequencies [lreplace $magnitudes 0 0 0.0]} "*zero*"
+write_file $scratch/response.txt " 1.0e5 -2.0e3 1.0\n 1.0e8 -1.0e3 -1.0e3\n"
+check response_magnitude {lindex [measure::response $scratch/response.txt] 1 1} [expr {hypot(1e3, 1e3)}] 1e-6
+write_file $scratch/response.txt " 1.0e5 -2.0e3 1.0\n 1.0e8 -1.0e3\n"
+check_error response_short_line {measure::response $scratch/response.txt} "*columns*"
+write_file $scratch/response.txt " 1.0e5 -2.0e3 1.0\n 1.0e8 -1.0e3 x\n"
+check_error response_garbled {measure::response $scratch/response.txt} "*not numeric*"
+
+# cubic through a compressing transfer curve, and its odd part reversed
+set currents {}
+set compressing {}
+set expanding {}
+for {set n -10} {$n <= 10} {incr n} {
+  set x [expr {$n * 40e-6}]
+  lappend currents $x
+  lappend compressing [expr {0.01 - 2000.0 * $x + 5e3 * $x ** 2 + 4e7 * $x ** 3}]
+  lappend expanding [expr {0.01 + 2000.0 * $x + 5e3 * $x ** 2 + 4e7 * $x ** 3}]
+}
+lassign [measure::cubic_fit $currents $compressing] g0 g1 g2 g3
+check cubic_offset {set g0} 0.01 1e-9
+check cubic_linear {set g1} -2000.0 1e-6
+check cubic_square {set g2} 5e3 1e-3
+check cubic_cube {set g3} 4e7 1.0
+check cubic_term_compressing {expr {$g3 / $g1}} -2e4 0.01
+check cubic_term_expanding {expr {[lindex [measure::cubic_fit $currents $expanding] 3] / [lindex [measure::cubic_fit $currents $expanding] 1]}} 2e4 0.01
+check_error cubic_four_points {measure::cubic_fit [lrange $currents 0 3] [lrange $compressing 0 3]} "*five points*"
+check_error cubic_uneven {measure::cubic_fit $currents [lrange $compressing 1 end]} "*uneven*"
+check_error cubic_no_range {measure::cubic_fit {0 0 0 0 0} {1 2 3 4 5}} "*no input range*"
+check_error cubic_one_input {measure::cubic_fit {1e-4 1e-4 1e-4 1e-4 1e-4} {1 2 3 4 5}} "*singular*"
+
+# bisection of a rising function, and targets beyond either end
+proc saturating {x} { expr {100.0 * $x / ($x + 1.0)} }
+check rising_middle {measure::fit_rising saturating 0.01 100.0 50.0} 1.0 0.01
+check rising_quarter {measure::fit_rising saturating 0.01 100.0 20.0 16} 0.25 0.001
+check rising_below_range {measure::fit_rising saturating 0.01 100.0 0.5} 0.01
+check rising_above_range {measure::fit_rising saturating 0.01 100.0 99.5} 100.0
+check_error rising_reversed_range {measure::fit_rising saturating 100.0 0.01 50.0} "*not rising*"
+
+# the model's parameter file
+source [file join [file dirname [info script]] .. benches model.tcl]
+write_file $scratch/model.params "RM = 2000\nQ = 0.7\n\nW0 = 3.1e8\n"
+check parameters_read {read_parameters $scratch/model.params} {RM 2000 Q 0.7 W0 3.1e8}
+check parameters_round_trip {read_parameters $scratch/model.params} [dict create {*}[string map {= ""} [parameter_text {RM 2000 Q 0.7 W0 3.1e8}]]]
+write_file $scratch/model.params "RM = 2000\nQ 0.7\n"
+check_error parameters_no_equals {read_parameters $scratch/model.params} "*line 2 is not NAME = number*"
+write_file $scratch/model.params "RM = 2k\n"
+check_error parameters_suffix {read_parameters $scratch/model.params} "*line 1 is not NAME = number*"
+write_file $scratch/model.params "RM = 2000\nRM = 2100\n"
+check_error parameters_twice {read_parameters $scratch/model.params} "*RM twice*"
+write_file $scratch/model.params "\n"
+check_error parameters_empty {read_parameters $scratch/model.params} "*no parameters*"
+check_error parameters_missing {read_parameters $scratch/absent.params} "*cannot read*"
+
+# the model at known parameters: Butterworth poles at 50 MHz, 20 V/us, and its bandwidth from its own sweep
+set known [dict create RM 2000.0 A3 0.0 W0 [expr {2 * acos(-1) * 50e6}] Q [expr {sqrt(0.5)}] SLEW 20e6 WINDUP 0.1 \
+  VCM 1.16 T_BIAS 0.4e-6 TAU_ON 50e-9 TAU_OFF 30e-9 AVDD 2.5 DVDD 1.2 \
+  ISTEP 400e-6 EDGE 2e-9 DELAY 50e-9 RECORD 450e-9 F_START 5e6 F_STOP 200e6 PER_DECADE 20]
+run_model [pwd] $scratch/model $known
+lassign [measure::response $scratch/model/model_sweep.txt] frequencies magnitudes
+check model_bandwidth {measure::corner_frequency $frequencies $magnitudes} 50e6 0.5e6
+check model_transimpedance {lindex $magnitudes 0} 2000.0 2.0
+check model_inverting {expr {[lindex [measure::read_table $scratch/model/model_sweep.txt 3] 0 1] < 0}} 1
+lassign [step_figures $scratch/model/model_step.txt 50e-9] slew overshoot final
+check model_slew {set slew} 20e6 0.2e6
+check model_final {set final} -0.8 1e-3
+check_error model_parameter_missing {run_model [pwd] $scratch/model [dict remove $known SLEW]} "*missing or not positive*"
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

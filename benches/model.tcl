@@ -229,6 +229,8 @@ if {[catch {
   lassign [measure::response $dir/model_sweep.txt] frequencies magnitudes
   set model_bandwidth [measure::corner_frequency $frequencies $magnitudes]
   lassign [step_figures $dir/model_step.txt $delay] model_slew model_overshoot
+  lassign [measure::record $dir/model_sine.txt 0] times values
+  set model_thd [measure::thd_db $times $values 1e6]
 } message]} {
   fail $message
 }
@@ -244,6 +246,7 @@ puts [format "transistor_slew_v_per_us = %.3f" [expr {$slew / 1e6}]]
 puts [format "transistor_overshoot_pct = %.2f" $overshoot]
 puts [format "slew_v_per_us = %.3f" [expr {$model_slew / 1e6}]]
 puts [format "overshoot_pct = %.2f" $model_overshoot]
+puts [format "thd_db = %.2f" $model_thd]
 puts [format "windup_v = %.4f" $windup]
 puts [format "vcm_v = %.4f" $vcm]
 puts [format "bias_start_us = %.4f" [expr {$t_bias * 1e6}]]

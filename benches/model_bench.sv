@@ -22,7 +22,8 @@ module skarn_model_bench #(
   parameter real ISINE   = 2e-6,    // differential amplitude, A
   parameter real F_START = 1e6,
   parameter real F_STOP  = 1e9,
-  parameter int  PER_DECADE = 30
+  parameter int  PER_DECADE = 30,
+  parameter real F_THD   = 1e6      // full-scale sine after the step
 );
 
   localparam real PI = 3.14159265358979;
@@ -118,6 +119,18 @@ module skarn_model_bench #(
       if (k % 10 == 0) $fdisplay(file, "%.6e %.6e", t, outp - outn);
     end
     $fclose(file);
+
+    // three periods of a full-scale sine, for the model's own distortion
+    if (SWEEP) begin
+      file = $fopen("model_sine.txt", "w");
+      for (int k = 0; k * STEP < 3.0 / F_THD; k++) begin
+        t = k * STEP;
+        drive(ISTEP * $sin(2.0 * PI * F_THD * t));
+        tick();
+        if (k % 10 == 0) $fdisplay(file, "%.6e %.6e", t, outp - outn);
+      end
+      $fclose(file);
+    end
     $finish;
   end
 

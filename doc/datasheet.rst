@@ -13,6 +13,29 @@ Amplifier and Its Applications" (sections 2 and 4.2). Each output returns to the
 of the same side through Rf (rppd, 1.99 kOhm) shunted by Cf (cap_cmim, 1.0 pF), so that
 Vo = -Rf Iin Ai / (1 + Ai) and the input impedance is Rin / (1 + Ai).
 
+Block diagram
+-------------
+
+::
+
+                avdd                                                     dvdd
+                 |                                                         |
+   clk, rst_n, en ------------------------------------------------> skarn_seq --> ready
+                 |                                           bias_en |  clamp |
+                 |                                            skarn_ls   skarn_ls
+                 |                                                 |         |
+            skarn_bias: constant-gm bias, vcm 1.16 V, hold --------+         |
+                 |                                                           |
+   inp --+--[ input buffer ]--a--[ pair + CMFB ]--b--[ class-AB ]--[ output stage ]--+-- outp
+         |                nested Miller compensation                   clamp --------+
+   inn --+                                                                           +-- outn
+         |                                                                           |
+         +------------------- Rf 1.99 kOhm || Cf 1.0 pF, each side ------------------+
+
+skarn_core holds the amplifier, the feedback network, the clamp and the pin ties' drive; it
+is the drawn part of the macro. skarn_bias, the level shifters, the supply-less pin ties
+(skarn_pintie) and the sequencer are placed beside it.
+
 Pins
 ----
 
@@ -55,6 +78,62 @@ Pins
      - out
      - dvdd
      - output valid
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - avdd
+     - 2.375
+     - 2.5
+     - 2.625
+     - V
+   * - dvdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - junction temperature
+     - -40
+     - 27
+     - 105
+     - C
+   * - clk frequency
+     -
+     - 20
+     -
+     - MHz
+   * - differential input current, linear range
+     - -400
+     -
+     - 400
+     - uA
+   * - current per pin
+     - -200
+     -
+     - 200
+     - uA
+   * - source at each pin (characterised)
+     -
+     - 50 kOhm || 2 pF
+     -
+     -
+   * - load at each output (characterised)
+     -
+     - 1 pF
+     -
+     -
+
+Pin current may be present before and while the supplies ramp, and in either supply order.
+The outputs must be read differentially, because their common mode follows avdd above 1 MHz
+(see the supply rejection below).
 
 Operation
 ---------
@@ -106,6 +185,225 @@ current from each pin in operation.
    * - ready
      - 1.52 us
 
+Electrical characteristics
+--------------------------
+
+Each figure is the worst over the settings that its bench runs at that corner (for example
+both signs of a full-scale wake). Slow is ss with wcs passives and HBT at 2.375 V and -40 C;
+fast is ff with bcs passives and HBT at 2.625 V and 105 C. "extracted core" means skarn_core
+as the netlist extracted from its layout, with the other blocks as schematics; "schematic
+copy" means the stability bench's own copy of the core with its loop joints; "model" means the
+model's own run with the parameters from that corner's transistors.
+
+.. include:: electrical.inc.rst
+
+Output noise density, transimpedance against frequency, the wake and a full-scale step, from
+the same run (``make plots RUN=...``):
+
+.. image:: img/transimpedance.png
+   :width: 500
+
+.. image:: img/wake.png
+   :width: 500
+
+.. image:: img/step.png
+   :width: 500
+
+.. image:: img/noise.png
+   :width: 500
+
+Model
+-----
+
+model/skarn_channel.sv is a real-number SystemVerilog model of the channel for chip-level
+simulation in Icarus Verilog (module skarn_channel_model, pins as the macro's, with pin
+currents and output voltages as reals). It contains the RTL sequencer, so en, clk and rst_n act
+as on the transistors. Its parameters come from the model bench's runs on the transistors at
+each corner (file skarn_channel.params of that run) and are passed as parameter overrides; none
+has a usable default.
+
+The parameters and the model's own figures at each corner, from the model bench in the same
+sign-off run as the electrical table (files skarn_channel.params and the bench's log):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter or figure
+     - Slow
+     - Typical
+     - Fast
+   * - Rm, DC transimpedance (kOhm)
+     - 2.168
+     - 1.991
+     - 1.821
+   * - a3, cubic term (1/A2); its share of the output at 400 uA (ppm)
+     - 28.5; 4.6
+     - 18.0; 2.9
+     - 12.1; 1.9
+   * - f0 of the two poles (MHz), Q
+     - 51.55, 0.738
+     - 61.49, 0.699
+     - 73.13, 0.699
+   * - slew (V/us)
+     - 15.7
+     - 27.3
+     - 45.2
+   * - windup bound (V)
+     - 0.581
+     - 0.545
+     - 0.505
+   * - output common mode (V)
+     - 1.165
+     - 1.167
+     - 1.167
+   * - bias settling under the clamp, output common mode rise and fall (ns)
+     - 556, 64.9, 34.3
+     - 367, 52.3, 29.9
+     - 259, 48.0, 25.7
+   * - -3 dB bandwidth, model against transistors (MHz)
+     - 53.6 / 54.0
+     - 60.6 / 61.0
+     - 72.1 / 72.4
+   * - full-scale step overshoot, model against transistors (%)
+     - 23.9 / 23.9
+     - 28.1 / 28.1
+     - 30.9 / 30.9
+   * - THD at 1 MHz, 400 uA peak, model (dB)
+     - -118.9
+     - -122.9
+     - -126.4
+
+The model's distortion comes from the static cubic term alone, so its THD is far below the
+transistors' (which carry second-order and dynamic terms). It has no noise, offset or supply
+rejection.
+
+Comparison with the published COA
+---------------------------------
+
+The bench coa opens the main loop of the core for ac: the far ends of Rf and the outputs are
+held by 1 F capacitors, whose meters give the currents, while 1 GH inductors keep the loop
+closed for the operating point. The current gain is the differential short-circuit output
+current over the current that enters the core's inputs. The peak output current comes from a
+50 uA step of either sign at the inputs with the outputs held by 100 nF, and its ratio is
+taken over the quiescent collector current of the output npn13G2 (q26). The runs are on the
+schematic, because the bench reads that device's current by name (``make coa``, which runs
+``signoff sim benches/outside_ci.toml coa --corner CORNER --schematic``, at the commit that
+added this section). Safari and Azhari's figures are from their Table 2 ("A High Performance
+Fully Differential Pure Current Mode Operational Amplifier and Its Applications", section 3),
+for a 0.8 um BiCMOS process at +-1.2 V, taken in PSPICE.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Published COA
+     - Slow
+     - Typical
+     - Fast
+   * - DC current gain
+     - 82.4 dB
+     - 84.5 dB
+     - 85.1 dB
+     - 85.8 dB
+   * - current gain -3 dB frequency
+     - 486.3 kHz
+     - 370 kHz
+     - 467 kHz
+     - 531 kHz
+   * - unity current gain frequency
+     - 698 MHz
+     - 144 MHz
+     - 181 MHz
+     - 221 MHz
+   * - phase at unity current gain, from its DC value
+     - (phase margin 52.3 deg)
+     - -225.6 deg
+     - -218.7 deg
+     - -214.4 deg
+   * - input resistance, differential, 10 kHz
+     - 31 Ohm
+     - 0.58 Ohm
+     - 0.55 Ohm
+     - 0.54 Ohm
+   * - output resistance, differential, 0.3 Hz
+     - 31.7 MOhm
+     - 3.76 MOhm
+     - 3.32 MOhm
+     - 3.06 MOhm
+   * - CMRR, 1 kHz, no mismatch
+     - 179 dB
+     - 192.0 dB
+     - 191.7 dB
+     - 192.5 dB
+   * - power of the core (bias excluded)
+     - 2 mW
+     - 2.50 mW
+     - 3.79 mW
+     - 5.52 mW
+   * - peak output current, least of both outputs and signs
+     - +-1.5 mA
+     - 255 uA
+     - 379 uA
+     - 538 uA
+   * - peak output current over output bias
+     - 25
+     - 2.14
+     - 2.21
+     - 2.32
+
+The core is compensated for the Rm configuration, in which Rf and the output impedance divide
+the loop gain, and not as a unity-gain current follower: the current gain has turned by more
+than 180 degrees where it crosses unity, so the published figure of phase margin has no
+counterpart here. The loop's own margins are those of the stability bench (61.1 to 65.6 deg in
+the sign-off run). The output resistance rolls off above about 2 Hz through the Miller
+networks (607 Ohm at 10 kHz), and the plateau is read at 0.3 Hz. The CMRR of a matched
+schematic is set by numerical noise and says little; the supply rejection below carries
+mismatch. The output's quiescent current is large next to its peak, because the class-AB
+stage feeds the output stage's devices at rest with their full copy of the gain stage's
+current. The published PSRR has no definition in the paper's text and is not compared.
+
+Supply rejection
+----------------
+
+The bench supply_rejection puts a 1 V ac ripple on avdd of skarn_afe, on, with the benches'
+sources and loads, and reads the differential and the common-mode output. The figures are in
+dB of output per volt of ripple, on the extracted core (``make coa``). The differential part
+is set by mismatch; the typical corner was run with 20 fixed-seed mismatch samples (``signoff
+sim benches/outside_ci.toml supply_rejection --corner tt --samples 20``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Slow
+     - Typical
+     - Typical, 20 samples (worst, sigma)
+     - Fast
+   * - differential, 1 MHz
+     - -79.3 dB
+     - -80.1 dB
+     - -63.3 dB, 6.8 dB
+     - -81.1 dB
+   * - differential, 10 MHz
+     - -63.5 dB
+     - -63.0 dB
+     - -46.2 dB, 5.9 dB
+     - -62.4 dB
+   * - common mode, 1 MHz
+     - -8.4 dB
+     - -10.4 dB
+     - -10.0 dB, 0.3 dB
+     - -13.0 dB
+   * - common mode, 10 MHz
+     - -3.9 dB
+     - -3.2 dB
+     - -1.2 dB, 1.0 dB
+     - -3.5 dB
+
+The output common mode follows avdd closely above 1 MHz, because nothing holds it but the input
+pins through Rf and the output stage's PMOS sources follow avdd. The loop that reads the channel
+must take the outputs differentially.
+
 Layout
 ------
 
@@ -118,18 +416,6 @@ their emitter resistors fill five bands of the core's width.
 .. image:: skarn_core_layout.png
    :width: 300
 
-Characteristics
----------------
-
-The characteristics are those of the README's results table, in the sign-off run named there,
-with skarn_core simulated as its extracted netlist and the other blocks as schematics. In
-short: transimpedance 1.991 kOhm at typical (1.821 to 2.168 kOhm over the corners), bandwidth
-54.0 to 72.4 MHz without peaking, THD -87.2 dB or better at 1 MHz and full scale, dynamic range
-68.3 dB or more, 4.2 mW at typical, 17 nA in power-down at the fast corner, and an untrimmed
-offset of 1.9 to 2.8 uA sigma. A full-scale step with 2 ns edges slews at 15.7 to 45.4 V/us and
-overshoots by 24 to 31 %. At +-800 uA the outputs deliver at least 272 uA each and return
-within 1 % of full scale in 0.12 us.
-
 Limitations
 -----------
 
@@ -141,5 +427,10 @@ Limitations
   that the drawn core does not bring out.
 - The untrimmed offset misses the 2 uA stretch target on the extracted core (2.31 uA sigma at
   typical over 20 samples).
-- A full-scale step with 2 ns edges slews and overshoots (see the step bench's figures in the
-  README's run).
+- A full-scale step with 2 ns edges slews and overshoots by about a quarter of the step (see
+  the step plot above).
+- The drawn core is 249 um by 329 um, against a floorplan of 250 um by 250 um.
+- The output common mode follows avdd ripple above 1 MHz; only the differential output is
+  specified.
+- The model has no noise, offset or supply rejection, and its distortion is the static cubic
+  term alone.

@@ -164,9 +164,14 @@ Figures come from the sign-off run named in the README unless a row names anothe
      - A full-scale step slewed at 26 V/us and overshot by about 40 %, because the inner
        Miller capacitors and node a wound up.
      - medium
-     - Anti-parallel npn13G2 diodes across a and an stop the windup near 0.8 V; the model
-       takes the slew as a clipped current into the loop's integrator.
-     - step bench: slew_v_per_us and overshoot_pct at every corner, at both signs.
+     - Anti-parallel npn13G2 diodes across a and an stop the windup near 0.8 V. The model
+       takes the slew as a clipped current into the output's integrator, inside the loop,
+       with the first integrator's lead over the output bounded by a windup fitted to the
+       transistors' overshoot; a clip on the first integrator's input alone overshot 0.7 %
+       against the transistors' 23.9 % at slow.
+     - step bench: slew_v_per_us and overshoot_pct at every corner, at both signs; model
+       bench: the model's step against the transistors' at every corner (overshoot within
+       0.1 % of the transistors' in the model bench's runs).
    * - D7
      - Extracted npn13G2 carry the kit's default self-heating, and the extracted netlist is
        flat, so the schematic's nodesets miss its inner nodes.

@@ -228,3 +228,16 @@ no figure at slow. method=trap stopped on the same edge. A pad driver's clock ed
 carried the run (`signoff sim signoff/skarn.toml channel --corner slow`: settling 1.316 us,
 READY after settling 0.205 us, highest Vce 1.129 V, 2.168 kOhm, 2.84 mW), with the 1 ns step
 limit that the fast corner needs kept. The sequencer's timing does not depend on the edge.
+
+The model's slew without a windup bound
+---------------------------------------
+
+The first form of the model clipped the input of its first integrator at the slew rate and fed
+a second pole, as the plan had it. Fitted to the slow corner's ac response and slew, it
+overshot a full-scale step by 0.7 %, where the transistors overshoot by 23.9 %; without the
+clip the same two poles overshoot by 84 %. The transistors' overshoot comes from node a, which
+runs ahead of the output until the anti-parallel diodes hold it. The model now clips the
+current into the output's integrator at the slew rate and bounds the first integrator's lead
+over the output by a windup that the model bench fits to the transistors' overshoot. At slow it
+also follows steps that it was not fitted to (4, 100 and 200 uA: 5.4, 38.8 and 47.7 % against
+6.3, 34.0 and 47.1 % on the transistors, single runs of the model bench's decks).

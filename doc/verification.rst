@@ -230,129 +230,8 @@ on the extracted core, as the benches now simulate it, and finished with the fig
 row. The slow case with both supplies together is the project row powerup_vce, which runs in
 CI on the current design.
 
-The core's amplifier against the published COA
-----------------------------------------------
+Open-loop amplifier and supply rejection
+----------------------------------------
 
-The bench coa opens the main loop of the core for ac: the far ends of Rf and the outputs are
-held by 1 F capacitors, whose meters give the currents, while 1 GH inductors keep the loop
-closed for the operating point. The current gain is the differential short-circuit output
-current over the current that enters the core's inputs. The peak output current comes from a
-50 uA step of either sign at the inputs with the outputs held by 100 nF, and its ratio is
-taken over the quiescent collector current of the output npn13G2 (q26). The runs are on the
-schematic, because the bench reads that device's current by name (``make coa``, which runs
-``signoff sim benches/outside_ci.toml coa --corner CORNER --schematic``, at the commit that
-added this section). Safari and Azhari's figures are from their Table 2 ("A High Performance
-Fully Differential Pure Current Mode Operational Amplifier and Its Applications", section 3),
-for a 0.8 um BiCMOS process at +-1.2 V, taken in PSPICE.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Published COA
-     - Slow
-     - Typical
-     - Fast
-   * - DC current gain
-     - 82.4 dB
-     - 84.5 dB
-     - 85.1 dB
-     - 85.8 dB
-   * - current gain -3 dB frequency
-     - 486.3 kHz
-     - 370 kHz
-     - 467 kHz
-     - 531 kHz
-   * - unity current gain frequency
-     - 698 MHz
-     - 144 MHz
-     - 181 MHz
-     - 221 MHz
-   * - phase at unity current gain, from its DC value
-     - (phase margin 52.3 deg)
-     - -225.6 deg
-     - -218.7 deg
-     - -214.4 deg
-   * - input resistance, differential, 10 kHz
-     - 31 Ohm
-     - 0.58 Ohm
-     - 0.55 Ohm
-     - 0.54 Ohm
-   * - output resistance, differential, 0.3 Hz
-     - 31.7 MOhm
-     - 3.76 MOhm
-     - 3.32 MOhm
-     - 3.06 MOhm
-   * - CMRR, 1 kHz, no mismatch
-     - 179 dB
-     - 192.0 dB
-     - 191.7 dB
-     - 192.5 dB
-   * - power of the core (bias excluded)
-     - 2 mW
-     - 2.50 mW
-     - 3.79 mW
-     - 5.52 mW
-   * - peak output current, least of both outputs and signs
-     - +-1.5 mA
-     - 255 uA
-     - 379 uA
-     - 538 uA
-   * - peak output current over output bias
-     - 25
-     - 2.14
-     - 2.21
-     - 2.32
-
-The core is compensated for the Rm configuration, in which Rf and the output impedance divide
-the loop gain, and not as a unity-gain current follower: the current gain has turned by more
-than 180 degrees where it crosses unity, so the published figure of phase margin has no
-counterpart here. The loop's own margins are those of the stability bench (61.1 to 65.6 deg in
-the sign-off run). The output resistance rolls off above about 2 Hz through the Miller
-networks (607 Ohm at 10 kHz), and the plateau is read at 0.3 Hz. The CMRR of a matched
-schematic is set by numerical noise and says little; the supply rejection below carries
-mismatch. The output's quiescent current is large next to its peak, because the class-AB
-stage feeds the output stage's devices at rest with their full copy of the gain stage's
-current. The published PSRR has no definition in the paper's text and is not compared.
-
-Supply rejection of the channel
--------------------------------
-
-The bench supply_rejection puts a 1 V ac ripple on avdd of skarn_afe, on, with the benches'
-sources and loads, and reads the differential and the common-mode output. The figures are in
-dB of output per volt of ripple, on the extracted core (``make coa``). The differential part
-is set by mismatch; the typical corner was run with 20 fixed-seed mismatch samples (``signoff
-sim benches/outside_ci.toml supply_rejection --corner tt --samples 20``).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Output
-     - Slow
-     - Typical
-     - Typical, 20 samples (worst, sigma)
-     - Fast
-   * - differential, 1 MHz
-     - -79.3 dB
-     - -80.1 dB
-     - -63.3 dB, 6.8 dB
-     - -81.1 dB
-   * - differential, 10 MHz
-     - -63.5 dB
-     - -63.0 dB
-     - -46.2 dB, 5.9 dB
-     - -62.4 dB
-   * - common mode, 1 MHz
-     - -8.4 dB
-     - -10.4 dB
-     - -10.0 dB, 0.3 dB
-     - -13.0 dB
-   * - common mode, 10 MHz
-     - -3.9 dB
-     - -3.2 dB
-     - -1.2 dB, 1.0 dB
-     - -3.5 dB
-
-The output common mode follows avdd closely above 1 MHz, because nothing holds it but the input
-pins through Rf and the output stage's PMOS sources follow avdd. The loop that reads the channel
-must take the outputs differentially.
+The runs of ``make coa`` are recorded with their commands and figures in the datasheet, in its
+sections "Comparison with the published COA" and "Supply rejection".

@@ -64,7 +64,8 @@ set electrical::rows {
   {"common-mode and buffer loop phase margin" cm_phase_margin min %.1f deg "schematic copy"}
   {"bias start-up" bias_startup max %.2f us "extracted core"}
   {"model bandwidth" model_bw min %.1f MHz "model"}
-  {"model bandwidth against the transistors" model_bandwidth max %.1f % "model"}
+  {"model bandwidth error against the transistors" model_bandwidth max %.2f % "model"}
+  {"model THD, 1 MHz, 400 uA peak" model_thd max %.1f dB "model"}
 }
 
 proc electrical::table {values run} {
@@ -77,7 +78,9 @@ proc electrical::table {values run} {
     append text "   * - $label\n"
     foreach corner {slow tt fast} {
       set value [worst $values $row $corner $sense]
-      append text "     - [expr {$value eq {} ? {} : [format $format $value]}]\n"
+      set shown [expr {$value eq {} ? {} : [format $format $value]}]
+      if {[regexp {^-0(\.0*)?$} $shown]} { set shown [string range $shown 1 end] }
+      append text "     - $shown\n"
     }
     append text "     - $unit\n     - $netlist\n"
   }

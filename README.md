@@ -46,16 +46,17 @@ own whatever its Nx.
 ## Results
 
 The figures below come from `signoff run signoff/skarn.toml` and `signoff run
-signoff/skarn_core.toml` in the clean-clone run of `.ci/run` on this machine before the last
-commit (20 min 4 s), whose run folders held them in build/signoff/skarn/spec and
-build/signoff/skarn_core/spec; the circuits and decks of that run are those of the last commit.
-Every bench simulates skarn_core as the netlist extracted from the drawn core (Magic through
-`signoff extract`, with the npn13G2 self-heating switched off by scripts/extracted_core.tcl) and
-the bias, level shifters, pin ties and synthesised sequencer as schematics, except the
-stability bench, which carries its own schematic copy of the core with the loop joints. The
-models configuration's table prints every row as met "on the schematic", while its run notes and
-each deck's cells.spice name skarn_core as extracted by the project. Slow is ss, wcs passives
-and HBT, 2.375 V, -40 C; fast is ff, bcs, 2.625 V, 105 C.
+signoff/skarn_core.toml` in the clean-clone run of `.ci/run` of commit 10d2794 on this machine
+(25 min 44 s), whose run folders held them in build/signoff/skarn/spec and
+build/signoff/skarn_core/spec; since that commit only documents and their generators have
+changed. signoff/skarn.toml ends in SIGNOFF PASS and signoff/skarn_core.toml in SIGNOFF OPEN,
+with the core's area alone open. Every bench simulates skarn_core as the netlist extracted from
+the drawn core (Magic through `signoff extract`, with the npn13G2 self-heating switched off by
+scripts/extracted_core.tcl) and the bias, level shifters, pin ties and synthesised sequencer as
+schematics, except the stability bench, which carries its own schematic copy of the core with
+the loop joints. The models configuration's table prints every row as met "on the schematic",
+while its run notes and each deck's cells.spice name skarn_core as extracted by the project.
+Slow is ss, wcs passives and HBT, 2.375 V, -40 C; fast is ff, bcs, 2.625 V, 105 C.
 
 | Row (bench) | Limit | Slow | Typical | Fast | Netlist |
 |---|---|---|---|---|---|
@@ -79,6 +80,13 @@ and HBT, 2.375 V, -40 C; fast is ff, bcs, 2.625 V, 105 C.
 | full-scale step slew and overshoot, +400 uA (step, figures) | | 15.7 V/us, 23.9 % | 27.3 V/us, 27.9 % | 45.2 V/us, 30.4 % | extracted core |
 | offset sigma, 20 samples (offset, stretch) | <= 2 uA | 1.89 | 2.31 | 2.81 | extracted core |
 | THD at typical (thd, stretch) | <= -60 dB | | -97.5 | | extracted core |
+| model bandwidth against the transistors (model) | <= 10 % | 0.68 | 0.63 | 0.45 | model and extracted core |
+| model's own -3 dB bandwidth (model, project row) | >= 40 MHz | 53.6 | 60.6 | 72.1 | model |
+| model's own THD, 1 MHz, 400 uA peak (model, project row) | <= -50 dB | -118.9 | -122.9 | -126.4 | model |
+| failed checks of the sequencer bench (logic) | 0 | | 0 | | RTL, gates and model |
+| unknown outputs after reset (logic) | 0 | | 0 | | RTL and gates |
+| worst setup and hold slack, slow and fast Liberty, 5 % derate (flow) | >= 0 ns | | 38.81, 0.109 | | routed skarn_seq |
+| routing, antenna and DRC violations (flow) | 0 | | 0 | | routed skarn_seq |
 
 The drawn core (signoff/skarn_core.toml, kind analog) has zero DRC errors and an LVS match. Its
 own row, the bandwidth with the extracted core in skarn_afe, is met at every corner (54.0 MHz at
@@ -86,11 +94,59 @@ slow). It measures 248.6 um by 329.1 um (81,811 um2) against the 62,500 um2 of t
 which stays unmet with the three recorded attempts in signoff/pending. The project's rule
 measurement (make rules) finds no LU.b or wide-metal violation, with every N+ region within
 11.1 um of a substrate tie. The offset stretch rows are missed on the extracted core (1.50 uA at
-tt on the schematic). The model, logic and flow rows are not built yet. Runs outside CI
-(crossings, supply order, power-up with pin current) are in doc/verification.rst.
+tt on the schematic). Runs outside CI (crossings, supply order, power-up with pin current) are
+in doc/verification.rst, and the open-loop figures of the amplifier and the supply rejection in
+the datasheet.
+
+Four planted faults are caught in the same run, each a patch in tests/faults applied to a copy:
+the bias start-up pull-down with its gate on avss (bias_startup fails), the bias core's emitter
+resistor drawn at twice its length (the model's own THD fails, -24.6 dB at slow), the clamp
+released on entry to WAKE (the sequencer bench fails with 579 failed checks) and a port label of
+the drawn core on the wrong net (LVS fails).
 
 Rows that are not met yet, and every part that is not built yet, are listed in signoff/pending
 with their figures and reasons.
+
+## Model, sequencer bench and flow
+
+The real-number model (model/skarn_channel.sv, module skarn_channel_model) has the channel's
+pins, with pin currents and output voltages as reals, and contains the RTL sequencer, so that
+en, clk and rst_n act as on the transistors: the outputs stay clamped together in OFF and
+WAKE, the output common mode rises after the release, and READY follows the sequencer. In the
+loop the differential output follows
+
+    target = -Rm (Iin + a3 Iin^3)
+    du/dt  = wu (target - vod),   |u - vod| <= windup
+    dvod/dt = clip(wp (u - vod), +-slew)
+
+which gives two poles with w0^2 = wu wp and Q = sqrt(wu / wp). The slew is a clipped current
+into the output's integrator and the windup bound stands for node a, whose swing the
+anti-parallel diodes limit; the windup is fitted to the transistors' overshoot. The model
+runs in Icarus Verilog 13, because the sequencer's testbench around it runs there too, so one
+simulator covers the RTL, the gate netlist and the analog behaviour.
+
+Its parameters are never typed in. The command bench `model` (benches/model.tcl) simulates
+skarn_afe with the extracted core at the corner it is run at, through ngspice: the transfer
+curve (cubic fit over +-400 uA), the ac response (two poles fitted to the magnitude up to 1.25
+times the -3 dB point), a full-scale step (slew and overshoot) and a wake (vcm settling and the
+output common mode's time constants). It writes skarn_channel.params, runs the model with it
+in Icarus and prints the model's own bandwidth, THD and step beside the transistors'.
+
+The command bench `logic` (benches/logic.tcl) runs the model bench's extraction at the typical
+corner and then, in Icarus, the self-checking sequencer testbench on the RTL and on the gate
+netlist of `make seq`: en edges at every phase of the clock, en dropped in every cycle of WAKE
+and SETTLE, en pulses too short to be seen and just long enough, reset in mid-sequence, outputs
+that change only on a clock edge and never glitch, and, with the model around the RTL, READY
+no earlier than 1 % settling of the differential output at +-200 and +-400 uA. The reset test
+counts unknown outputs after reset on the RTL and on the gates with en at 0, 1 and x.
+
+The command bench `flow` (scripts/flow.tcl) runs OpenROAD-flow-scripts on skarn_seq for
+ihp-sg13g2 with the configuration in flow/skarn_seq: a 20 MHz clock, a 5 % derate, repair
+against the slow and fast Liberty corners with a 0.1 ns hold margin, two cores and a fixed
+seed. It then times the routed block with its extracted parasitics once for each corner with
+only that corner's Liberty loaded, and counts the detailed router's violations, the antenna
+violations and the KLayout DRC markers. The density rules are left to the filled chip, so the
+DRC count leaves them out (15 density markers on the bare block).
 
 ## Use
 
@@ -106,6 +162,10 @@ On a fresh machine with the IHP SG13G2 kit under $PDK_ROOT:
     make picture      # doc/skarn_core_layout.png, written from the drawn core
     make crossings    # outside CI: ac, startup and channel at the crossings of the corners
     make supplies     # outside CI: the channel with each supply order and pin current at power-up
+    make coa          # outside CI: the core's amplifier open loop and the channel's supply rejection
+    make model        # the model bench at the typical corner
+    make flow         # the sequencer through the stock OpenROAD flow, in build/flow
+    make plots        # the datasheet's plots (doc/img) from a sign-off run's records, with gnuplot
 
 `make` alone builds everything that the benches include: the sequencer synthesised by Yosys
 to sg13g2_stdcell and written as a SPICE subcircuit (build/skarn_seq), the Vce probe lists of
@@ -116,10 +176,12 @@ benches, from the startup bench at each corner, once on the extracted core (buil
 and once on the schematic for the stability bench's copy (build/nodeset_schematic.inc).
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice 45, Yosys
-(read_slang built in), Tcl 8.6, Python with the klayout module (as $PYTHON_EXE; .ci/run
-installs klayout from PyPI where it is missing) and the IHP SG13G2 kit. The layout script,
-the rule measurement and the picture are Python because they use KLayout's geometry; the other
-scripts are Tcl. Only a run whose last line reads
+(read_slang built in), Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts ($FLOW_HOME,
+/opt/orfs/flow where unset) and KLayout, Tcl 8.6, Python with the klayout module (as
+$PYTHON_EXE; .ci/run installs klayout from PyPI where it is missing) and the IHP SG13G2 kit.
+`make plots` also needs gnuplot, which CI does not use. The layout script, the rule
+measurement and the picture are Python because they use KLayout's geometry; the other scripts
+are Tcl. Only a run whose last line reads
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 
 ## Repository
@@ -130,8 +192,10 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pend
 | spice/core/ | the sub-blocks of skarn_core, hand-written, except skarn_inbuf.spice, which skarn_inbuf.tcl beside it writes |
 | layout/ | skarn_core.py (the drawn core), rules.py (LU.b and wide-metal spacing), picture.py |
 | rtl/ | skarn_seq.sv, the wake sequencer |
-| benches/ | ngspice decks, their Tcl post scripts, the measurement library (measure.tcl) and outside_ci.toml for the runs kept outside CI |
-| scripts/ | synthesis (synth_seq.tcl), gate netlist to SPICE (blif2spice.tcl), Vce probe lists (vce_probes.tcl), nodesets (nodesets.tcl), the extracted core for the benches (extracted_core.tcl) |
+| model/ | skarn_channel.sv, the real-number model of the channel |
+| flow/ | the OpenROAD flow configuration of skarn_seq: design configuration, constraints, routing tracks and the final timing script |
+| benches/ | ngspice decks, their Tcl post scripts, the measurement library (measure.tcl), the model and logic command benches with their Icarus testbenches (model_bench.sv, logic/), and outside_ci.toml for the runs kept outside CI |
+| scripts/ | synthesis (synth_seq.tcl), gate netlist to SPICE (blif2spice.tcl), Vce probe lists (vce_probes.tcl), nodesets (nodesets.tcl), the extracted core for the benches (extracted_core.tcl), the OpenROAD flow and its report readers (flow.tcl, flow_reports.tcl), the datasheet's electrical table (electrical_table.tcl) and plots (plots.gp) |
 | signoff/ | skarn.toml (kind models), skarn_core.toml (the drawn core, kind analog), the locked limits (skarn.limits.toml) and the pending list |
-| tests/ | run.tcl for the measurement code and the stability bench's copies, rules_test.py for the rule measurement, faults/ for planted faults |
+| tests/ | run.tcl for the measurement code, the report readers and the stability bench's copies (with logic_test.tcl), rules_test.py for the rule measurement, faults/ for planted faults |
 | doc/ | datasheet, design review, design failures, verification runs outside CI, the layout picture (generated by `make picture`) |

@@ -131,7 +131,8 @@ Operating conditions
      -
      -
 
-Pin current may be present before and while the supplies ramp, and in either supply order.
+Pin current of up to 200 uA per pin may be present while both supplies ramp together (run
+at slow as the row powerup_vce). Each supply order alone was run without pin current.
 The outputs must be read differentially, because their common mode follows avdd above 1 MHz
 (see the supply rejection below).
 
@@ -272,6 +273,10 @@ sign-off run as the electrical table (files skarn_channel.params and the bench's
      - -118.9
      - -122.9
      - -126.4
+
+The slew and the windup are taken from the transistors' full-scale step, so the model's
+full-scale step matches it by construction. The bandwidth comes from the two-pole fit and the
+model's own run, and is compared with the transistors' in the row model_bandwidth.
 
 The model's distortion comes from the static cubic term alone, so its THD is far below the
 transistors' (which carry second-order and dynamic terms). It has no noise, offset or supply

@@ -170,8 +170,9 @@ Figures come from the sign-off run named in the README unless a row names anothe
        transistors' overshoot; a clip on the first integrator's input alone overshot 0.7 %
        against the transistors' 23.9 % at slow.
      - step bench: slew_v_per_us and overshoot_pct at every corner, at both signs; model
-       bench: the model's step against the transistors' at every corner (overshoot within
-       0.1 % of the transistors' in the model bench's runs).
+       bench: the model's step against the transistors' at every corner. The slew and the
+       windup are taken from the transistors' step, so the model's full-scale step matches it
+       by construction; steps of 4, 100 and 200 uA, not fitted, are in the design failures.
    * - D7
      - Extracted npn13G2 carry the kit's default self-heating, and the extracted netlist is
        flat, so the schematic's nodesets miss its inner nodes.

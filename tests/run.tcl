@@ -260,6 +260,10 @@ set shortened [regsub {\nxcomp [^\n]*} $bench ""]
 check stability_copy_missing_instance {copy_drift $core_original [instance_lines $shortened skarn_core_probe] $core_renames} {{xcomp is missing from the copy}}
 check_error stability_copy_no_subcircuit {instance_lines $bench skarn_absent_probe} "*no instances*"
 
+# the open-loop bench's copy of skarn_afe, with the feedback ends and the core's supply brought out
+set coa_bench [read_text benches/coa.sp]
+check coa_afe_copy {copy_drift $afe_original [instance_lines $coa_bench skarn_afe_open] {fbp outp fbn outn avddcore avdd}} {}
+
 # gate netlist to SPICE
 set kit [file join $scratch kit.spice]
 write_file $kit ".subckt cell_inv Y A VDD VSS\n.ends\n.subckt cell_dff Q CLK D VDD VSS\n.ends\n"

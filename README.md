@@ -133,7 +133,8 @@ output common mode's time constants). It writes skarn_channel.params, runs the m
 in Icarus and prints the model's own bandwidth, THD and step beside the transistors'.
 
 The command bench `logic` (benches/logic.tcl) runs the model bench's extraction at the typical
-corner and then, in Icarus, the self-checking sequencer testbench on the RTL and on the gate
+corner again (about two minutes of one core, because signoff gives no order between benches
+and the model's parameters must come from a run) and then, in Icarus, the self-checking sequencer testbench on the RTL and on the gate
 netlist of `make seq`: en edges at every phase of the clock, en dropped in every cycle of WAKE
 and SETTLE, en pulses too short to be seen and just long enough, reset in mid-sequence, outputs
 that change only on a clock edge and never glitch, and, with the model around the RTL, READY
@@ -146,7 +147,8 @@ against the slow and fast Liberty corners with a 0.1 ns hold margin, two cores a
 seed. It then times the routed block with its extracted parasitics once for each corner with
 only that corner's Liberty loaded, and counts the detailed router's violations, the antenna
 violations and the KLayout DRC markers. The density rules are left to the filled chip, so the
-DRC count leaves them out (15 density markers on the bare block).
+DRC count leaves them out; one DRC run with them on, made while the script was written, gave
+15 density markers on the bare block.
 
 ## Use
 

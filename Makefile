@@ -70,14 +70,22 @@ channel: all
 model: all
 	signoff sim signoff/skarn.toml model --corner tt
 
+# the configurations run side by side, each with its own run folder; their logs print in turn
 test: all
 	tclsh tests/run.tcl
 	$(PYTHON_EXE) tests/rules_test.py
 	$(MAKE) rules
-	for config in signoff/*.toml; do \
+	mkdir -p build/logs
+	pids=""; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$name:$$!"; \
+	done; \
+	status=0; for entry in $$pids; do \
+	  wait $${entry#*:} || status=1; \
+	  cat build/logs/$${entry%%:*}.log; \
+	done; \
+	exit $$status
 
 # the sequencer through the kit's stock OpenROAD flow, timed at the slow and fast corners
 flow:
@@ -111,20 +119,23 @@ crossings: all
 	  done; \
 	done
 
-SUPPLY_CASES := avdd_first_50n:avdd_start=1n,dvdd_start=100n,ramp=50n \
+# each supply first, with 50 ns and 10 us ramps, and +200 uA, -200 uA or no current in each pin from
+# the start, at three corners; SUPPLY_JOBS runs side by side, one thread each. With 10 us ramps clk
+# starts once both supplies are up, because a clock running through 20 us of ramps made a run
+# of more than 35 minutes
+SUPPLY_RAMPS := avdd_first_50n:avdd_start=1n,dvdd_start=100n,ramp=50n \
                 dvdd_first_50n:avdd_start=100n,dvdd_start=1n,ramp=50n \
-                avdd_first_10u:avdd_start=1n,dvdd_start=10.1u,ramp=10u \
-                dvdd_first_10u:avdd_start=10.1u,dvdd_start=1n,ramp=10u \
-                together_200u:avdd_start=1n,dvdd_start=1n,ramp=50n,ipinp=200u,ipinn=200u
+                avdd_first_10u:avdd_start=1n,dvdd_start=10.1u,ramp=10u,clk_start=20.1u \
+                dvdd_first_10u:avdd_start=10.1u,dvdd_start=1n,ramp=10u,clk_start=20.1u
+SUPPLY_CURRENTS := plus200:ipinp=200u,ipinn=200u minus200:ipinp=-200u,ipinn=-200u zero:ipinp=0,ipinn=0
+SUPPLY_JOBS ?= 3
 supplies: all
-	for case in $(SUPPLY_CASES); do \
-	  name=$${case%%:*}; settings=$${case#*:}; \
-	  for corner in tt slow fast; do \
-	    signoff sim benches/outside_ci.toml supply_order --corner $$corner $$(echo $$settings | sed 's/\([^,]*\)/--at \1/g; s/,/ /g') \
-	      --out build/supplies/$$name/$$corner > build/supplies.$$name.$$corner.log 2>&1; \
-	    tail -n 3 build/supplies.$$name.$$corner.log; \
-	  done; \
-	done
+	mkdir -p build/supplies
+	for ramp in $(SUPPLY_RAMPS); do for current in $(SUPPLY_CURRENTS); do for corner in tt slow fast; do \
+	  echo "$${ramp%%:*}_$${current%%:*} $$corner $${ramp#*:},$${current#*:}"; \
+	done; done; done | xargs -P $(SUPPLY_JOBS) -L 1 sh -c \
+	  'signoff sim benches/outside_ci.toml supply_order --corner $$1 $$(echo $$2 | sed "s/\([^,]*\)/--at \1/g; s/,/ /g") \
+	     --out build/supplies/$$0/$$1 > build/supplies/$$0.$$1.log 2>&1; echo "$$0 $$1 exit $$?"; tail -n 3 build/supplies/$$0.$$1.log'
 
 # outside CI: the core's amplifier open loop on the schematic, for the comparison with the published
 # COA, and the supply rejection of the channel with 20 mismatch samples at typical

@@ -1,14 +1,14 @@
-skarn-sense power_down: skarn_channel held off with input currents on both pins
+skarn-sense power_down: skarn_afe held off, as the sequencer holds it, with input currents on both pins
 .include ../spice/skarn_afe.spice
-.include ../spice/skarn_channel.spice
 
 vavdd avdd 0 pwl(0 0 50n {vdd})
 vdvdd dvdd 0 pwl(0 0 50n {dvdd})
-vclk clkpad 0 pulse(0 {dvdd} 20n 0.2n 0.2n 24.8n 50n)
-rclk clkpad clk 50
-cclk clk 0 0.5p
-vrst rst_n 0 pwl(0 0 200n 0 201n {dvdd})
-ven en 0 0
+
+* the sequencer's outputs in OFF, from a driver on dvdd: bias_en low, clamp high
+rbiasen biasen_drive bias_en 500
+vbiasen biasen_drive 0 0
+rclamp clamp_drive clamp 500
+vclamp clamp_drive 0 pwl(0 0 50n {dvdd})
 
 * once the supplies are up: +200/-200, then +200/+200, then -200/-200 uA per pin
 iinp 0 inp pwl(0 0 100n 0 110n 200u 1.5u 200u 1.51u 200u 3u 200u 3.01u -200u)
@@ -19,14 +19,13 @@ rsrcn inn 0 50k
 csrcn inn 0 2p
 cloadp outp 0 1p
 cloadn outn 0 1p
-cready ready 0 5f
 
-xdut inp inn outp outn clk rst_n en ready avdd 0 dvdd 0 skarn_channel
+xdut inp inn outp outn bias_en clamp avdd 0 dvdd 0 skarn_afe
 
 .option method=gear
 .control
 save inp inn vavdd#branch
-.include ../build/probes/channel.save.inc
+.include ../build/probes/afe.save.inc
 * supplies ramp from zero, so the run starts from no operating point
 tran 2n 4.5u 0 5n uic
 meas tran ipdcase_differential avg vavdd#branch from=1.2u to=1.5u
@@ -40,6 +39,6 @@ let pin_abs = abs(v(inp))
 let pin_abs_n = abs(v(inn))
 meas tran vpincase_p max pin_abs from=0.5u to=4.5u
 meas tran vpincase_n max pin_abs_n from=0.5u to=4.5u
-.include ../build/probes/channel.meas.inc
+.include ../build/probes/afe.meas.inc
 .endc
 .end

@@ -2,21 +2,22 @@ skarn-sense supply_order: skarn_channel powered up in either supply order with t
 .include ../spice/skarn_afe.spice
 .include ../spice/skarn_channel.spice
 
-* start and ramp of each supply, and the pin currents that flow from the start
+* start and ramp of each supply, the pin currents that flow from the start, and the first clock edge
 .param avdd_start=1n
 .param dvdd_start=100n
 .param ramp=50n
-.param ipinp=100u
-.param ipinn=-100u
+.param ipinp=200u
+.param ipinn=200u
+.param clk_start=20n
 .param settled={max(avdd_start, dvdd_start) + ramp + 0.3u}
 
 vavdd avdd 0 pwl(0 0 {avdd_start} 0 {avdd_start + ramp} {vdd})
 vdvdd dvdd 0 pwl(0 0 {dvdd_start} 0 {dvdd_start + ramp} {dvdd})
-vclk clkpad 0 pulse(0 {dvdd} 20n 0.2n 0.2n 24.8n 50n)
+vclk clkpad 0 pulse(0 {dvdd} {clk_start} 1n 1n 24n 50n)
 rclk clkpad clk 50
 cclk clk 0 0.5p
 vrst rst_n 0 pwl(0 0 {settled - 0.1u} 0 {settled - 0.1u + 1n} {dvdd})
-ven en 0 pwl(0 0 {settled + 0.2u} 0 {settled + 0.2u + 1n} {dvdd} {settled + 2.7u} {dvdd} {settled + 2.7u + 1n} 0)
+ven en 0 pwl(0 0 {settled + 0.2u} 0 {settled + 0.2u + 1n} {dvdd} {settled + 2u} {dvdd} {settled + 2u + 1n} 0)
 
 iinp 0 inp {ipinp}
 iinn 0 inn {ipinn}
@@ -32,7 +33,7 @@ xdut inp inn outp outn clk rst_n en ready avdd 0 dvdd 0 skarn_channel
 
 .option method=gear
 * a 5 ns step limit stopped the slow corner at a counting edge in WAKE
-.tran 2n {settled + 3.2u} 0 1n uic
+.tran 2n {settled + 2.3u} 0 1n uic
 .control
 save outp outn ready inp inn en vavdd#branch xdut.clamp xdut.bias_en xdut.xafe.clampa xdut.xafe.en
 .include ../build/probes/channel.save.inc

@@ -1,9 +1,14 @@
-skarn-sense supply rejection: avdd ripple to the differential and common-mode output, skarn_afe on
+skarn-sense supply rejection: avdd ripple to the differential and common-mode output, skarn_afe on, with a dc input
 .include ../spice/skarn_afe.spice
 .include ../build/nodeset.inc
 
+* dc input per pin, inp against inn, under the ripple
+.param ipin=0
+
 vavdd avdd 0 dc {vdd} ac 1
 vdvdd dvdd 0 {dvdd}
+iinp 0 inp dc {ipin}
+iinn 0 inn dc {-ipin}
 rsrcp inp 0 50k
 csrcp inp 0 2p
 rsrcn inn 0 50k
@@ -16,7 +21,6 @@ vclamp clamp 0 0
 xdut inp inn outp outn bias_en clamp avdd 0 dvdd 0 skarn_afe
 
 .control
-op
 ac dec 20 10k 100meg
 let dm_db = db(v(outp) - v(outn))
 let cm_db = db((v(outp) + v(outn)) / 2)

@@ -68,6 +68,40 @@ proc measure::wake_figures {record_path log_path edge from {until 1e99}} {
   puts [format "vce_max_v = %.4f" $vce]
 }
 
+# times of the wake bench's edges, as the deck prints them
+proc measure::wake_times {log_path} {
+  set times [log_figures $log_path *_s]
+  set edges {}
+  foreach name {en_edge_s release_s ready_s final_from_s off_s} {
+    if {![dict exists $times $name]} { fail "no $name in $log_path" }
+    dict set edges $name [dict get $times $name]
+  }
+  set order [dict values $edges]
+  if {[lsort -real $order] ne $order || [llength [lsort -unique -real $order]] != [llength $order]} {
+    fail "the edges in $log_path are out of order: $edges"
+  }
+  return $edges
+}
+
+# largest excursion of the wrong sign after the release: -sign(final) * vod from the release up to
+# a time, in V, zero where the output never goes the wrong way
+proc measure::release_excursion {times values release until final} {
+  if {[llength $times] != [llength $values]} { fail "times and values differ in length" }
+  if {$final == 0} { fail "a final value of zero has no sign" }
+  if {$until <= $release} { fail "the window from $release to $until s is empty" }
+  if {[llength $times] < 2 || [lindex $times 0] > $release || [lindex $times end] < $until} {
+    fail "the record does not cover $release to $until s"
+  }
+  set sign [expr {$final > 0 ? 1.0 : -1.0}]
+  set largest 0.0
+  foreach t $times value $values {
+    if {$t < $release} { continue }
+    if {$t > $until} { break }
+    set largest [expr {max($largest, -$sign * $value)}]
+  }
+  return $largest
+}
+
 # figures printed as "name = value" in an ngspice log
 proc measure::log_figures {path pattern} {
   if {![file readable $path]} { fail "no file $path" }

@@ -14,7 +14,19 @@ xccn inn gaten cap_cmim w=6.5u l=6.5u                                           
 xmop gatep holdb avss avss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u        $ off switch, only the resistor's current
 xmon gaten holdb avss avss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u        $ same as xmop
 
+* pin equalizer after the release
+* at the release both pins start near avss and the output stage stays dead for some 80 ns at slow;
+* the pin with current drawn from it cannot rise, and the difference reaches the outputs through Rf
+* with the wrong sign; the pins are shorted from the rise of holdb until the timer passes half of holdb
+xmeq inp eqgate inn avss sg13_hv_nmos w=80u l=0.45u ng=16 as=12p ad=12p ps=84.8u pd=84.8u     $ about 150 ohm with its gate at holdb and the pins low
+xmeqp eqgate timer holdb holdb sg13_hv_pmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ inverter on holdb, so nothing is drawn when off or settled
+xmeqn eqgate timer avss avss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u    $ holds the equalizer off once the timer is up
+xrtimer holdb timer avss rhigh w=0.5u l=368u                                                     $ 1.0 Mohm, with xctimer about 140 ns of equalizing at every corner
+xctimer timer avss cap_cmim w=11.5u l=11.5u                                                      $ 0.2 pF
+xreqg eqgate avss avss rhigh w=0.5u l=368u                                                       $ keeps the gate at avss while holdb is low
+
 * wire loads
 xwgp gatep avss cparasitic c=3f
 xwgn gaten avss cparasitic c=3f
+xweq eqgate avss cparasitic c=5f
 .ends skarn_pintie

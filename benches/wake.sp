@@ -8,7 +8,7 @@ skarn-sense wake: skarn_afe off, en with a full-scale input already on the pins,
 .param t_clock=20n
 .param sync_flops=2
 .param wake_cycles=20
-.param settle_cycles=8
+.param settle_cycles=6
 .param t_en=500.5n
 .param en_high=1.8u
 .param t_sample={t_clock + tclk * ceil((t_en - t_clock) / tclk)}

@@ -1,6 +1,6 @@
 module skarn_seq #(
   parameter int WAKE_CYCLES   = 20,
-  parameter int SETTLE_CYCLES = 8
+  parameter int SETTLE_CYCLES = 6
 ) (
   input  logic clk,
   input  logic rst_n,

@@ -156,17 +156,19 @@ proc planted {name original old new comment} {
   return $path
 }
 lassign $sequence_files rtl testbench deck channel
-set bad_deck [planted wake_settle.sp $deck ".param settle_cycles=8" ".param settle_cycles=6" "*"]
-check sequence_drift_bench_settle {sequence_drift $rtl $testbench $bad_deck $channel} {{settle_cycles 6 in the wake bench, 8 in the RTL}}
-set bad_rtl [planted skarn_seq_wake.sv $rtl "WAKE_CYCLES   = 20" "WAKE_CYCLES   = 16" "//"]
-check sequence_drift_rtl_wake {sequence_drift $bad_rtl $testbench $deck $channel} {{WAKE_CYCLES 20 in the sequencer testbench, 16 in the RTL} {wake_cycles 20 in the wake bench, 16 in the RTL}}
-set bad_testbench [planted sequencer_tb_settle.sv $testbench "SETTLE_CYCLES = 8" "SETTLE_CYCLES = 9" "//"]
-check sequence_drift_testbench_settle {sequence_drift $rtl $bad_testbench $deck $channel} {{SETTLE_CYCLES 9 in the sequencer testbench, 8 in the RTL}}
+set counts [sv_parameters $rtl {WAKE_CYCLES SETTLE_CYCLES}]
+dict with counts {}
+set bad_deck [planted wake_settle.sp $deck ".param settle_cycles=$SETTLE_CYCLES" ".param settle_cycles=[expr {$SETTLE_CYCLES + 3}]" "*"]
+check sequence_drift_bench_settle {sequence_drift $rtl $testbench $bad_deck $channel} [list "settle_cycles [expr {$SETTLE_CYCLES + 3}] in the wake bench, $SETTLE_CYCLES in the RTL"]
+set bad_rtl [planted skarn_seq_wake.sv $rtl "WAKE_CYCLES   = $WAKE_CYCLES" "WAKE_CYCLES   = [expr {$WAKE_CYCLES - 4}]" "//"]
+check sequence_drift_rtl_wake {sequence_drift $bad_rtl $testbench $deck $channel} [list "WAKE_CYCLES $WAKE_CYCLES in the sequencer testbench, [expr {$WAKE_CYCLES - 4}] in the RTL" "wake_cycles $WAKE_CYCLES in the wake bench, [expr {$WAKE_CYCLES - 4}] in the RTL"]
+set bad_testbench [planted sequencer_tb_settle.sv $testbench "SETTLE_CYCLES = $SETTLE_CYCLES" "SETTLE_CYCLES = [expr {$SETTLE_CYCLES + 1}]" "//"]
+check sequence_drift_testbench_settle {sequence_drift $rtl $bad_testbench $deck $channel} [list "SETTLE_CYCLES [expr {$SETTLE_CYCLES + 1}] in the sequencer testbench, $SETTLE_CYCLES in the RTL"]
 set bad_sync [planted skarn_seq_sync.sv $rtl "en_sync <= en_meta;" "en_late <= en_meta;\n      en_sync <= en_late;" "//"]
 check sequence_drift_sync_depth {sequence_drift $bad_sync $testbench $deck $channel} {{sync_flops 2 in the wake bench, 3 flops in the RTL}}
 set bad_clock [planted channel_clock.sp $channel "24n 50n)" "19n 40n)" "*"]
 check sequence_drift_clock {sequence_drift $rtl $testbench $deck $bad_clock} {{tclk 5e-08 in the wake bench, period 4e-08 in the channel bench} {PERIOD 50.0 ns in the sequencer testbench, 4e-08 in the channel bench}}
-set no_count [planted wake_no_count.sp $deck ".param wake_cycles=20\n" "" "*"]
+set no_count [planted wake_no_count.sp $deck ".param wake_cycles=$WAKE_CYCLES\n" "" "*"]
 check_error sequence_drift_missing_param {sequence_drift $rtl $testbench $no_count $channel} "*no .param wake_cycles*"
 set garbled [planted wake_garbled.sp $deck ".param tclk=50n" ".param tclk=50x" "*"]
 check_error sequence_drift_garbled_param {sequence_drift $rtl $testbench $garbled $channel} "*50x is not a SPICE number*"

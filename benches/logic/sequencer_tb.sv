@@ -4,7 +4,7 @@ module skarn_seq_tb;
 
   localparam real PERIOD = 50.0;
   localparam int WAKE_CYCLES = 20;
-  localparam int SETTLE_CYCLES = 8;
+  localparam int SETTLE_CYCLES = 6;
   localparam real READY_LIMIT = 2000.0;
   localparam real SETTLE_BAND = 0.01;
   localparam real RF_NOMINAL = 2000.0;

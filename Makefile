@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 CORE_GDS  := build/gds/skarn_core.gds
 CORE_PEX  := build/pex/skarn_core.spice
 
-.PHONY: all seq probes nodesets test channel model plots clean gds pex rules picture crossings supplies inbuf flow coa
+.PHONY: all seq probes nodesets test channel model plots clean gds pex rules picture crossings supplies rejection inbuf flow coa
 
 SPICE     := $(wildcard spice/*.spice spice/core/*.spice)
 
@@ -137,17 +137,26 @@ supplies: all
 	  'signoff sim benches/outside_ci.toml supply_order --corner $$1 $$(echo $$2 | sed "s/\([^,]*\)/--at \1/g; s/,/ /g") \
 	     --out build/supplies/$$0/$$1 > build/supplies/$$0.$$1.log 2>&1; echo "$$0 $$1 exit $$?"; tail -n 3 build/supplies/$$0.$$1.log'
 
-# outside CI: the core's amplifier open loop on the schematic, for the comparison with the published
-# COA, and the supply rejection of the channel with 20 mismatch samples at typical
+# outside CI: the core's amplifier open loop on the schematic, for the comparison with the published COA
 coa: all
 	for corner in tt slow fast; do \
 	  signoff sim benches/outside_ci.toml coa --corner $$corner --schematic --out build/coa/$$corner > build/coa.$$corner.log 2>&1; \
 	  tail -n 2 build/coa.$$corner.log; \
-	  signoff sim benches/outside_ci.toml supply_rejection --corner $$corner --out build/supply_rejection/$$corner > build/supply_rejection.$$corner.log 2>&1; \
-	  tail -n 2 build/supply_rejection.$$corner.log; \
 	done
-	signoff sim benches/outside_ci.toml supply_rejection --corner tt --samples 20 --out build/supply_rejection/tt_mismatch > build/supply_rejection.tt_mismatch.log 2>&1
-	tail -n 2 build/supply_rejection.tt_mismatch.log
+
+# outside CI: avdd ripple into the channel at each dc input per pin and corner, and the worst of 20
+# mismatch samples at typical for each input
+REJECTION_INPUTS := zero:0 plus200:200u minus200:-200u
+REJECTION_JOBS ?= 3
+rejection: all
+	mkdir -p build/rejection
+	for input in $(REJECTION_INPUTS); do \
+	  for corner in tt slow fast; do echo "$${input%%:*} $${input#*:} $$corner nominal"; done; \
+	  echo "$${input%%:*} $${input#*:} tt 20"; \
+	done | xargs -P $(REJECTION_JOBS) -L 1 sh -c \
+	  'name=$$0.$$2.$$3; samples=; [ $$3 = nominal ] || samples="--samples $$3"; \
+	     signoff sim benches/outside_ci.toml supply_rejection -j 1 --corner $$2 --at ipin=$$1 $$samples --out build/rejection/$$name > build/rejection/$$name.log 2>&1; echo "$$name exit $$?"; \
+	     grep "^row\|supply_rejection " build/rejection/$$name.log | tail -n 4'
 
 # datasheet plots from the last sign-off run (needs gnuplot; not part of the tests)
 RUN ?= build/signoff/skarn/spec

@@ -241,3 +241,26 @@ current into the output's integrator at the slew rate and bounds the first integ
 over the output by a windup that the model bench fits to the transistors' overshoot. At slow it
 also follows steps that it was not fitted to (4, 100 and 200 uA: 5.4, 38.8 and 47.7 % against
 6.3, 34.0 and 47.1 % on the transistors, single runs of the model bench's decks).
+
+Wrong-sign swing at the clamp release
+-------------------------------------
+
+At the clamp release of a full-scale wake the differential output first went the wrong way,
++0.826 V at 64 ns after the release before it settled at -0.867 V at slow with +400 uA (wake
+bench on skarn_afe with the extracted core, the pin ties without the equalizer below, and the
+nodes recorded for 100 ns after the release). Both pins start near avss. For the first 50 ns
+the output stage and the common-mode loop are still coming up (vrb rises from 0.02 V to
+0.84 V, b and bn stay near 0.18 V, the output common mode stays near 0.06 V), so no
+feedback current reaches the pins. The pin that takes the source's 200 uA charges its 2 pF and
+rises to 0.75 V, while the pin that gives 200 uA is held at avss because m1 alone can lift it.
+When the loop comes alive the 0.77 V between the pins reaches the outputs through Rf with the
+wrong sign, and vod follows only as the feedback pulls the pins together. Unequal pin ties
+play no part (both ties are released on the same edge and leave 37 mV between the pins). A
+shorter clamp line or more m1 current do not help while the output stage is dead.
+
+skarn_pintie now shorts the two pins with an 80 um NMOS (about 150 Ohm) from the rise of holdb
+for some 140 ns, timed by a 1 MOhm rhigh resistor into 0.2 pF and an inverter, so the pins rise
+together as a common mode while the loop comes up. The wrong-sign excursion is then 57.3 mV at
+slow, 47.6 mV at tt and 24.6 mV at fast (project row release_excursion, wake bench at +-400
+uA, extracted core, worst of both signs), against 80 mV allowed, and the settling after the
+release is short enough for two sequencer cycles less (SETTLE_CYCLES 6 in place of 8).

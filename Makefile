@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 CORE_GDS  := build/gds/skarn_core.gds
 CORE_PEX  := build/pex/skarn_core.spice
 
-.PHONY: all seq probes nodesets test channel model plots clean gds pex rules picture crossings supplies inbuf flow coa
+.PHONY: all seq probes nodesets test channel model plots clean gds pex rules picture crossings supplies inbuf flow coa twins
 
 SPICE     := $(wildcard spice/*.spice spice/core/*.spice)
 
@@ -96,6 +96,10 @@ $(CORE_GDS): layout/skarn_core.py
 # the project's own measurement of LU.b and the wide-metal spacing rules on the drawn core
 rules: $(CORE_GDS)
 	$(PYTHON_EXE) layout/rules.py $(CORE_GDS) skarn_core --check
+
+# wiring capacitance of the twin nets on the extracted core
+twins: $(CORE_PEX)
+	tclsh scripts/twin_nets.tcl $(CORE_PEX)
 
 picture: $(CORE_GDS)
 	$(PYTHON_EXE) layout/picture.py $(CORE_GDS) doc/skarn_core_layout.png --width 500

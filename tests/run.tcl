@@ -473,6 +473,7 @@ check model_slew {set slew} 20e6 0.2e6
 check model_final {set final} -0.8 1e-3
 check_error model_parameter_missing {run_model [pwd] $scratch/model [dict remove $known SLEW]} "*missing or not positive*"
 source [file join [file dirname [info script]] logic_test.tcl]
+source [file join [file dirname [info script]] twin_nets_test.tcl]
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -6,6 +6,9 @@ sys.path += [kit, kit + "/pycell4klayout-api/source/python"]
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
+sys.path.append(os.path.dirname(os.path.abspath(__file__)))
+import centroid  # noqa: E402
+
 # kit rules, um
 Mn_a = 0.20
 Mn_b = 0.21
@@ -107,6 +110,13 @@ def track(y, x1, x2, layer="Metal2", width=TRACK):
 
 
 bias_rows = {}
+placed = {}
+
+
+def mark(group, member, *points):
+    for point in points:
+        point = getattr(point, "center", point)
+        placed.setdefault(group, {}).setdefault(member, []).append((point.x, point.y))
 
 
 def net(name, y, pins, layer="Metal2", reach=()):
@@ -152,6 +162,8 @@ class Mos:
         self.d_bot = [self.pin(trans, c, 0.2) for c in centers[1::2]]
         self.width = strips[-1].right + 1.0
         self.height = wf + 1.0
+        self.center = trans * boxes(cell, "Activ")[0].center()
+        self.drains = [trans * db.DPoint(c, wf / 2) for c in centers[1::2]]
 
     @staticmethod
     def draw(trans, layer, x1, y1, x2, y2):
@@ -174,6 +186,7 @@ class Npn:
         self.b_up = Mos.pin(trans, 0.6, -1.14)
         e = Mos.pin(trans, 0.0, 0.0)
         self.e = Pin(e.x, e.y, "Metal2")
+        self.center = trans * cell.dbbox().center()
 
 
 class Res:
@@ -185,6 +198,7 @@ class Res:
         trans = place(cell, x, y, flip)
         ends = [trans * b.center() for b in boxes(cell, "Metal1")]
         self.ends = [Pin(p.x, p.y) for p in sorted(ends, key=lambda p: (p.y, p.x))]
+        self.center = trans * cell.dbbox().center()
 
 
 class Cap:
@@ -200,6 +214,7 @@ class Cap:
         via(upper.x, upper.y, "Metal3", "TopMetal1")
         self.bottom = Pin(bottom.x, bottom.y, "Metal3")
         self.top = Pin(upper.x, upper.y, "Metal3")
+        self.center = trans * cell.dbbox().center()
 
 
 def ptap(x1, x2, y, stacks=True, span=None):
@@ -273,6 +288,8 @@ def inputs():
         tie_mos = Mos("nmosHV", 12, 0.45, 4, s * 50, 5.0, s > 0)
         cf = Cap(25.8, s * CAPS, 5.0, db.DTrans.R90 if s < 0 else db.DTrans.M90 * db.DTrans.R90)
         rf = [Res("rppd", 2, 7.435, s * x - 1.0, 5.0) for x in (4.5, -1.5)]
+        mark("rf", inp[-1], *rf)
+        mark("cf", inp[-1], cf)
         net(inp, 2.2, tie_mos.d_bot + [cf.bottom, Pin(rf[0].ends[0].x - 0.6, rf[0].ends[0].y)], reach=[s * 2.0])
         net(fb, fb_y, [cf.top, Pin(rf[1].ends[0].x + 0.6, rf[1].ends[0].y)], reach=[s * EDGE])
         net(mid, mid_y, [rf[0].ends[1], rf[1].ends[1]])
@@ -298,8 +315,18 @@ UNITS = {
 }
 WIDTH = {"q1": 7.3, "q3": 12.85, "q4": 8.2, "q5": 8.2}
 
+# pin rows, slot by slot from the axis outwards and the same on both sides, so that each row is
+# symmetric and the two rows cross-couple; a dummy unit ends every row
+PIN_ROWS = ["nppnnp", "pnnppn"]
 
-def array(y0, s, kinds, x_in, emitter_net):
+
+def head(y0, kinds):
+    tops = [max(b.center().y for b in boxes(pcell("rppd", w="0.5u", l="%gu" % UNITS[k][3][0], b=UNITS[k][3][1]), "Metal1"))
+            for k in kinds if UNITS[k][3]]
+    return y0 + 2.2 + max(tops + [-0.2]) + 0.8
+
+
+def array(y0, s, kinds, x_in, emitter_net, link=None):
     resistors, xs, x = [], [], x_in
     for kind in kinds:
         nx, c_track, b_track, res = UNITS[kind]
@@ -307,12 +334,13 @@ def array(y0, s, kinds, x_in, emitter_net):
         resistors.append(Res("rppd", 0.5, res[0], s * (x + (3.0 if nx > 1 else 0.0)), y0 + 2.2, b=res[1], flip=s < 0) if res else None)
         x += WIDTH[kind]
     # the npn13G2 keep 0.9 um of TRANS clear of unrelated poly (npnG2.d1), so they sit above the resistor heads
-    link = max([r.ends[1].y for r in resistors if r] + [y0 + 2.0]) + 0.8
+    link = max([r.ends[1].y + 0.8 for r in resistors if r] + [y0 + 2.8, link or y0])
     yn = link + 4.0
     pins, emitters, grounds = [[], [], []], [], []
     for i, (kind, x, r) in enumerate(zip(kinds, xs, resistors)):
         nx, c_track, b_track, res = UNITS[kind]
         q = Npn(nx, s * (x + 3.35), yn, s < 0, diode=b_track is None)
+        mark("mirrors_" + emitter_net[-1], kind, q)
         pins[c_track].append(q.c)
         if b_track is not None:
             pins[b_track].append(q.b_up)
@@ -325,71 +353,98 @@ def array(y0, s, kinds, x_in, emitter_net):
                 link=link, rail=y0 + 0.6, top=yn + 6.2)
 
 
-# each band holds an inner and an outer row a side, with the trunks and bias columns between them; the q3 bands
-# come first because the last eight q3 units sit beside the later stages, which keeps q3 and the copies centred
-MIRROR_BANDS = [(["q3"] * 4, ["q3"] * 4), (["q3"] * 4, ["q3"] * 4), (["q3"] * 4, ["q3"] * 4),
-                (["q4", "q5", "q5", "q4", "q4", "q5", "q5"], ["q5", "q4", "q4", "q5", "q5", "q4"]),
-                (["q5", "q4", "q4", "q5", "q5", "q4", "q4"], ["q4", "q5", "q5", "q4", "q4", "q5"])]
-BESIDE_COPIES = ["q5", "q4", "q4", "q5", "q4", "q5"]
+# each band holds an inner and an outer row a side, with the trunks and bias columns between them; the inner
+# rows hold as many q3 units as copies and every row is a palindrome or pairs with one, so q3, q4 and q5 of a
+# side share one centroid, and the bands balance the q3 units against the copies in height
+MIRROR_BANDS = [(["q3"] * 4, ["q3"] * 4),
+                (["q4", "q3", "q5", "q5", "q3", "q4"], ["q4", "q5", "q4", "q5", "q4", "q5"]),
+                (["q5", "q3", "q4", "q4", "q3", "q5"], ["q5", "q4", "q5", "q4", "q5", "q4"]),
+                (["q3"] * 4, ["q3"] * 4),
+                (["q5", "q3", "q4", "q4", "q3", "q5"], ["q4", "q3", "q3", "q5"]),
+                (["q4", "q3", "q5", "q5", "q3", "q4"], ["q3"] * 4)]
+BESIDE_COPIES = ["q5", "q3", "q3", "q4"]
 TRUNK = {"inp": 60.4, "feed": 61.0, "sink": 61.6, "mir": 62.2, "cp": 62.8, "avss": 63.4}
 trunks = {}
 
 
 def inbuf(y0):
-    # pin transistors q1 with the shared reference q0 at the centre, and q2
+    # pin transistors q1 cross-coupled about the axis, the reference q0 on their centroid
     y = y0
-    q0 = [Npn(1, s * 3.75, y + 6.8, s < 0, diode=True) for s in (-1, 1)]
-    r0 = [Res("rppd", 1, 3.875, s * 3.75 - 0.5 * s, y + 13.0 + 2.3, b=1, flip=s < 0) for s in (-1, 1)]
-    inner = [min(r.ends, key=lambda p: abs(p.x - q.e.x)) for r, q in zip(r0, q0)]
-    outer = [p for r in r0 for p in r.ends if p not in inner]
-    ref = []
+    q0, r0 = {}, {}
     for row in range(2):
         rail_y = y + 0.6
         ptap(-58.0, 58.0, rail_y, stacks=row == 0)
         rail("avss", rail_y, -TRUNK["avss"] - 0.2, TRUNK["avss"] + 0.2, stacks=False)
         trunks.setdefault("avss", []).append(rail_y)
-        for s, n in ((-1, "p"), (1, "n")):
-            r = array(y, s, ["q1"] * 6, 8.0, "e1" + n)
-            inp = "inp" if s < 0 else "inn"
-            emitters = r["emitters"]
-            cp_pins = r["pins"][0]
-            if row == 1:
-                q2 = Npn(1, s * (8.0 + 6 * 7.3 + 3.35), r["link"] + 4.0, s < 0)
-                emitters.append(q2.c)
-                cp_pins.append(q2.b_up)
-                net("mir" + n, r["tracks"][2], [q2.e], reach=[s * TRUNK["mir"]])
-                trunks.setdefault("mir" + n, []).append(r["tracks"][2])
-            net(inp, r["link"], emitters, reach=[s * TRUNK["inp"]])
-            trunks.setdefault(inp, []).append(r["link"])
-            net("c" + n, r["tracks"][0], cp_pins, reach=[s * TRUNK["cp"]] + ([s * 101.0] if row == 1 else []))
-            trunks.setdefault("c" + n, []).append(r["tracks"][0])
-            ref += r["pins"][1]
-        ref_y = r["tracks"][1]
-        if row == 0:
-            ref += [q.c for q in q0]
-            for q, end, n in zip(q0, inner, "ab"):
-                net("deg" + n, r["tracks"][2], [q.e, end])
-            vcm_y = r["tracks"][0]
+        yn = y + 6.8
+        low = {"p": y + 2.8, "n": y + 2.2}
+        high = {"p": yn + 4.4, "n": yn + 5.6}
+        ref_y = yn + 5.0
+        emitters, collectors, ref, grounds = {"p": [], "n": []}, {"p": [], "n": []}, [], []
+        for s in (-1, 1):
+            for k, n in enumerate(PIN_ROWS[row] + "d"):
+                q = Npn(1, s * (11.35 + 7.3 * k), yn, s < 0, diode=n == "d")
+                if n == "d":
+                    grounds += [q.e, q.b_up]
+                    continue
+                mark("q1", n, q)
+                emitters[n].append(q.e)
+                collectors[n].append(q.c)
+                ref.append(q.b_up)
+
+        # q0a with r0b in row 0, r0a with q0b in row 1, diagonal about the centre
+        side = -1 if row == 0 else 1
+        name = "ab"[row]
+        q0[name] = Npn(1, side * 3.75, yn, side < 0, diode=True)
+        mark("q1", "q0", q0[name])
+        ref.append(q0[name].c)
+        r0["ba"[row]] = Res("rppd", 1, 3.875, -side * 3.25, y + (5.0 if row == 0 else 4.0), b=1, flip=side > 0)
+        for n in "pn":
+            pin = "inp" if n == "p" else "inn"
+            net(pin, low[n], emitters[n], reach=[(-1 if n == "p" else 1) * TRUNK["inp"]])
+            trunks.setdefault(pin, []).append(low[n])
+            reach = [(-1 if n == "p" else 1) * x for x in ([TRUNK["cp"], 101.0] if row == 1 else [TRUNK["cp"]])]
+            net("c" + n, high[n], collectors[n], reach=reach)
+            trunks.setdefault("c" + n, []).append(high[n])
+        net("avss", rail_y, grounds)
         net("ref", ref_y, ref, reach=[0.0])
         trunks.setdefault("ref", []).append(ref_y)
-        ref = []
-        y = r["top"]
+        if row == 0:
+            vcm_y = yn + 4.4
+        y = yn + 6.2
+    inner = {n: min(r0[n].ends, key=lambda p: abs(abs(p.x) - 3.75)) for n in "ab"}
+    outer = [p for n in "ab" for p in r0[n].ends if p is not inner[n]]
+    for n in "ab":
+        net("deg" + n, inner[n].y, [q0[n].e, inner[n]])
     net("vcm", vcm_y, outer, "Metal4")
     for s, n in ((-1, "p"), (1, "n")):
         c1 = Cap(18, s * 104.0, 20.0, db.DTrans.R90 if s < 0 else db.DTrans.M90 * db.DTrans.R90)
-        net("c" + n, y0 + 24.2, [c1.top])
+        net("c" + n, trunks["c" + n][-1], [c1.top])
         net("avss", 1.0, [c1.bottom], reach=[s * 60.0])
     trunks["inp"].append(2.2)
     trunks["inn"].append(2.2)
 
     # mirror arrays: q3 diodes, q4 and q5 copies, each unit with its emitter resistor
-    for inner, outer in MIRROR_BANDS:
+    for band, (inner, outer) in enumerate(MIRROR_BANDS):
         ptap(-122.0, 122.0, y + 0.6, stacks=False)
         trunks["avss"].append(y + 0.6)
         grounds = []
         for s, n in ((-1, "p"), (1, "n")):
-            rows = [array(y, s, inner, 1.5, "e3" + n)] + ([array(y, s, outer, OUTER, "e3" + n)] if outer else [])
+            link = head(y, inner + outer)
+            rows = [array(y, s, inner, 1.5, "e3" + n, link), array(y, s, outer, OUTER, "e3" + n, link)]
             r = rows[0]
+
+            # q2 ends the first band, beside the trunks that it joins
+            if band == 0:
+                yq = r["link"] + 4.0
+                q2 = Npn(1, s * 56.25, yq, s < 0)
+                pin = "inp" if s < 0 else "inn"
+                net(pin, yq + 2.4, [q2.c], reach=[s * TRUNK["inp"]])
+                trunks[pin].append(yq + 2.4)
+                net("c" + n, yq - 2.0, [q2.b_up], reach=[s * TRUNK["cp"]])
+                trunks["c" + n].append(yq - 2.0)
+                net("mir" + n, yq + 3.0, [q2.e], reach=[s * TRUNK["mir"]])
+                trunks["mir" + n] = [yq + 3.0]
             for k, name in enumerate(("mir", "sink", "feed")):
                 pins = [p for row in rows for p in row["pins"][k]]
                 if pins:
@@ -413,12 +468,12 @@ def inbuf(y0):
     y3 = c2 + 5.0
     yn = y3 + 15.5
     ntap(-58.0, 58.0, yn)
-    well(-59.0, y3 - 1.5, 59.0, yn + 1.2)
+    well(-59.6, y3 - 1.5, 59.6, yn + 1.2)
     thick(-23.0, y2 - 0.6, 23.0, y2 + 9.3)
     m0 = Mos("pmosHV", 16, 1, 2, -1.53, y3)
-    msw = Mos("pmosHV", 40, 0.5, 4, 52.6, y3)
-    supply, avdd, vbp, hold, avss = msw.d_bot, msw.s_top + m0.s_top, [m0.g], [msw.g], []
+    supply, avdd, vbp, hold, avss = [], m0.s_top, [m0.g], [], []
     across = {"a": [], "an": []}
+    pin_currents = {"p": [], "n": []}
     for s, n, a, cross in ((-1, "p", "a", "an"), (1, "n", "an", "a")):
         flip = s < 0
         m4 = Mos("nmosHV", 16, 0.5, 2, s * 10.0, y2, flip)
@@ -426,9 +481,33 @@ def inbuf(y0):
         mc = Mos("nmosHV", 2, 0.5, 1, s * 17.0, y2, flip)
         md = Mos("nmosHV", 2, 0.5, 1, s * 20.0, y2, flip)
         rload = Res("rppd", 0.5, 9.06, s * 25.0 - (12.74 if s < 0 else 0.0), y2 + 9.6, b=19, flip=db.DTrans.M0)
-        m1 = [Mos("pmosHV", 26, 1, 2, s * (4.0 + 4.3 * k), y3, flip) for k in range(8)]
-        m6 = Mos("pmosHV", 16, 2, 2, s * 39.0, y3, flip)
-        m7 = Mos("pmosHV", 16, 2, 2, s * 45.5, y3, flip)
+
+        # the m1 units of both pins share gate and source, so each half of the row is one 16-finger device
+        # whose drains alternate in pairs; the right half is the complement, so each pin owns one end of each half
+        x = s * 4.3
+        m1 = Mos("pmosHV", 208, 1, 16, x, y3, flip)
+        for drain, owner in zip(m1.drains, "pnnppnnp" if s < 0 else "nppnnppn"):
+            mark("m1", owner, drain)
+        for pin, owner in zip(m1.d_bot, "pnnppnnp" if s < 0 else "nppnnppn"):
+            pin_currents[owner].append(pin)
+        x += s * (span(1, 16) + 0.3)
+
+        msw = Mos("pmosHV", 20, 0.5, 2, x, y3, flip)
+        x += s * (span(0.5, 2) + 0.3)
+
+        # m6 and m7 share gate and source too: one 8-finger device, drains ABBA, between two dummies
+        dummies = [Mos("pmosHV", 4, 2, 1, x, y3, flip)]
+        x += s * (span(2, 1) + 0.3)
+        copy = Mos("pmosHV", 32, 2, 8, x, y3, flip)
+        x += s * (span(2, 8) + 0.3)
+        dummies.append(Mos("pmosHV", 4, 2, 1, x, y3, flip))
+        mark("m6_m7_" + n, "m6", copy.drains[0], copy.drains[3])
+        mark("m6_m7_" + n, "m7", copy.drains[1], copy.drains[2])
+        for dummy in dummies:
+            avdd += dummy.s_top + dummy.d_top + [dummy.g]
+        supply += msw.d_bot
+        avdd += msw.s_top
+        hold.append(msw.g)
         cp = "c" + n
         net("sink" + n, c1 + 0.6, m4.s_bot, reach=[s * TRUNK["sink"]])
         net("feed" + n, c1 + 1.2, m5.s_bot, reach=[s * TRUNK["feed"]])
@@ -438,15 +517,17 @@ def inbuf(y0):
         trunks[cp].append(c1 + 1.8)
         avss += mc.s_bot + md.s_bot
         across[a] += m4.d_top + [rload.ends[0 if s < 0 else 1]]
-        across[cross] += m7.d_bot
-        net("diode" + n, c2 + 0.6, m5.d_top + md.d_top + m6.d_bot + [m6.g, m7.g])
-        supply += m6.s_bot + m7.s_bot
-        net(cp, c2 + 3.0, [m4.g, m5.g] + [p for m in m1 for p in m.d_bot], reach=[s * TRUNK["cp"]])
-        trunks[cp].append(c2 + 3.0)
-        vbp += [m.g for m in m1]
-        avdd += [p for m in m1 for p in m.s_top]
+        across[cross] += [copy.d_bot[1], copy.d_bot[2]]
+        net("diode" + n, c2 + 0.6, m5.d_top + md.d_top + [copy.d_bot[0], copy.d_bot[3], copy.g])
+        supply += copy.s_bot
+        pin_currents[n] += [m4.g, m5.g]
+        vbp.append(m1.g)
+        avdd += m1.s_top
         hold += [mc.g, md.g]
         net("vba", c2 + 1.8, [rload.ends[1 if s < 0 else 0]], reach=[-59.5])
+    for n, level in (("p", c2 + 3.0), ("n", c2 + 4.2)):
+        net("c" + n, level, pin_currents[n], reach=[TRUNK["cp"] * (-1 if n == "p" else 1)])
+        trunks["c" + n].append(level)
     net("ref", c2 + 3.6, m0.d_bot, reach=[0.0])
     trunks["ref"].append(c2 + 3.6)
     net("a", c2, across["a"], reach=[-2.6])
@@ -462,19 +543,6 @@ def inbuf(y0):
     trunk("an", 2.6, c2 + 1.2, top_y + 2.2)
     trunk("vba", -59.5, c2 + 1.8, top_y + 2.8)
     return top_y
-
-
-# last q3 units beside the later stages, two rows below the output lines and one above
-
-def beside_stages(y_rows):
-    for y, kinds in zip(y_rows, (["q3"] * 3, ["q3"] * 3, ["q3"] * 2)):
-        for s, n in ((-1, "p"), (1, "n")):
-            ptap(s * (OUTER - 0.5), s * 112.0, y + 0.6, stacks=False, span=(s * TRUNK["avss"], s * 112.0))
-            r = array(y, s, kinds, OUTER, "e3" + n)
-            net("mir" + n, r["tracks"][0], r["pins"][0], reach=[s * TRUNK["mir"]])
-            trunks["mir" + n].append(r["tracks"][0])
-            net("avss", y + 0.6, r["grounds"])
-        trunks["avss"].append(y + 0.6)
 
 
 def risers():
@@ -536,6 +604,8 @@ def gain1(y0):
         q9 = Npn(1, s * 4.0, y1, flip)
         q11 = Npn(1, s * 11.5, y1, flip)
         dummy = Npn(1, s * 19.0, y1, flip, diode=True)
+        mark("q9_q10", "q9" if s < 0 else "q10", q9)
+        mark("q11_q12", "q11" if s < 0 else "q12", q11)
         cs = Cap(8, s * 37.5 - (8.0 if s < 0 else 0.5), y1 + 5.0, db.DTrans.M0)
         rd = Res("rppd", 1, 3.5, s * 9.0 - 0.5, y2)
         mbl = Mos("nmosHV", 2, 1, 1, s * 12.0, y2, flip)
@@ -696,6 +766,10 @@ def outstage(y0):
         m_out_c = Mos("pmosHV", 40, 0.45, 4, x, y2, flip)
         x += s * (span(0.45, 4) + 0.3)
         mo = Mos("pmosHV", 72, 1, 6, x, y2, flip)
+        pair = "m19_m20" if s < 0 else "m22_m23"
+        mark(pair, pair[:3], mirror.drains[0], mirror.drains[3])
+        mark(pair, pair[4:], mirror.drains[1], mirror.drains[2])
+        mark("offset", "mop" if s < 0 else "mon", *mo.drains)
         x += s * (span(1, 6) + 0.3)
         moc = Mos("pmosHV", 24, 0.5, 2, x, y2, flip)
         y, i, e, d_in, d_out, so = "y" + n, "i" + n, "os_e" + n, "os_din" + n, "os_dout" + n, "os_so" + n
@@ -743,6 +817,8 @@ def comp(y0, y_b, y_out):
         r_outer = Res("rsil", 0.5, 20, s * 98.0 - 0.25, y0 + 5.0)
         r_inner = Res("rsil", 0.5, 20, s * 104.0 - 0.25, y0 + 5.0)
         n = "p" if s < 0 else "n"
+        mark("miller_outer", n, outer)
+        mark("miller_inner", n, inner)
         net(a, y0 + (3.4 if s < 0 else 2.2), [outer.top], reach=[s * 3.4])
         net("map" if s < 0 else "man", y0 + 4.0, [outer.bottom, r_outer.ends[0]])
         net(cross, y0 + 26.0, [r_outer.ends[1]], reach=[s * 121.5])
@@ -761,7 +837,6 @@ y_gain2 = gain1(y_gain1)
 y_out = gain2(y_gain2)
 y_band = outstage(y_out)
 comp(y_gain1, y_gain2, y_out)
-beside_stages([y_gain1 + 72.0, y_gain1 + 90.3, y_out + 17.5])
 risers()
 y_top = y_band + 6.0
 
@@ -798,4 +873,16 @@ for layer, nets in by_layer.items():
                 print("%s touches %s on %s at %s" % (name, other, layer, region.interacting(region2).bbox().to_dtype(layout.dbu)))
 if shorts:
     sys.exit(1)
+
+# centroids of the matched groups, from the placed instances
+CHECKS = [("q1", "p", "n", 1.0), ("q1", "p", "q0", 1.0), ("q1", "n", "q0", 1.0), ("m1", "p", "n", 1.0)]
+CHECKS += [("mirrors_" + n, "q3", copy, 2.0) for n in "pn" for copy in ("q4", "q5")]
+CHECKS += [("m6_m7_" + n, "m6", "m7", 1.0) for n in "pn"]
+CHECKS += [("q9_q10", "q9", "q10", None), ("q11_q12", "q11", "q12", None)]
+CHECKS += [("m19_m20", "m19", "m20", 1.0), ("m22_m23", "m22", "m23", 1.0), ("offset", "mop", "mon", 1.0)]
+CHECKS += [("rf", "p", "n", 3.0), ("cf", "p", "n", None), ("miller_outer", "p", "n", None), ("miller_inner", "p", "n", None)]
+rows = centroid.measure(placed, CHECKS)
+print("\n".join(centroid.report(rows)))
+for group, pair, value, limit in centroid.over(rows):
+    print("%s %s: %.2f um, above %g um" % (group, pair, value, limit))
 layout.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/skarn_core.gds")

@@ -284,14 +284,22 @@ def frange(a, b, step):
 def inputs():
     ptap(-60, 60, 1.0)
     hold_pins = []
-    for s, inp, fb, fb_y, mid, mid_y in ((-1, "inp", "fbp", 2.8, "midp", 14.0), (1, "inn", "fbn", 3.4, "midn", 14.6)):
+    for s, inp, fb, mid, mid_y in ((-1, "inp", "fbp", "midp", 14.0), (1, "inn", "fbn", "midn", 14.6)):
         tie_mos = Mos("nmosHV", 12, 0.45, 4, s * 50, 5.0, s > 0)
         cf = Cap(25.8, s * CAPS, 5.0, db.DTrans.R90 if s < 0 else db.DTrans.M90 * db.DTrans.R90)
         rf = [Res("rppd", 2, 7.435, s * x - 1.0, 5.0) for x in (4.5, -1.5)]
         mark("rf", inp[-1], *rf)
         mark("cf", inp[-1], cf)
         net(inp, 2.2, tie_mos.d_bot + [cf.bottom, Pin(rf[0].ends[0].x - 0.6, rf[0].ends[0].y)], reach=[s * 2.0])
-        net(fb, fb_y, [cf.top, Pin(rf[1].ends[0].x + 0.6, rf[1].ends[0].y)], reach=[s * EDGE])
+        fb_end = Pin(rf[1].ends[0].x + 0.6, rf[1].ends[0].y)
+
+        # the feedback ends cross at the centre, fbp below fbn, and then run at one height beside the pins
+        if s < 0:
+            net(fb, 2.8, [fb_end], reach=[-3.2])
+            trunk(fb, -3.2, 2.8, 3.4)
+            net(fb, 3.4, [cf.top], reach=[-3.2, s * EDGE])
+        else:
+            net(fb, 3.4, [cf.top, fb_end], reach=[s * EDGE])
         net(mid, mid_y, [rf[0].ends[1], rf[1].ends[1]])
         net("avss", 1.0, tie_mos.s_bot)
         hold_pins.append(tie_mos.g)
@@ -524,7 +532,7 @@ def inbuf(y0):
         vbp.append(m1.g)
         avdd += m1.s_top
         hold += [mc.g, md.g]
-        net("vba", c2 + 1.8, [rload.ends[1 if s < 0 else 0]], reach=[-59.5])
+        net("vba", c2 + 1.8, [rload.ends[1 if s < 0 else 0]], "Metal4", reach=[-59.5])
     for n, level in (("p", c2 + 3.0), ("n", c2 + 4.2)):
         net("c" + n, level, pin_currents[n], reach=[TRUNK["cp"] * (-1 if n == "p" else 1)])
         trunks["c" + n].append(level)
@@ -541,7 +549,7 @@ def inbuf(y0):
     top_y = yn + 3.0
     trunk("a", -2.6, c2, top_y + 3.4)
     trunk("an", 2.6, c2 + 1.2, top_y + 2.2)
-    trunk("vba", -59.5, c2 + 1.8, top_y + 2.8)
+    trunk("vba", -59.5, c2 + 1.8, top_y + 2.8, bottom="Metal4")
     return top_y
 
 
@@ -719,7 +727,7 @@ def gain2(y0):
     net("g2top", ch1 + 2.2, top_pins)
     net("g2mid", ch1 + 2.8, [qra.e, qrb.c, rrb.ends[0]])
     net("vrb", ch1 + 3.4, vrb_pins, reach=[-8.4])
-    net("vrb", y0 + 3.0, vrb_low, reach=[-8.4, 39.0])
+    net("vrb", y0 + 3.0, vrb_low, reach=[-39.0, 39.0])
     trunk("vrb", -8.4, y0 + 3.0, ch1 + 3.4)
     net("avss", y0 + 1.0, avss_low)
     net("avss", ch1, avss_high)
@@ -736,7 +744,7 @@ def outstage(y0):
     ptap(-50, 50, y0 + 1.0)
     y1 = y0 + 4.5
     ch1 = y1 + 11.5
-    y2 = ch1 + 6.0
+    y2 = ch1 + 7.8
     yn = y2 + 14.5
     ntap(-47.5, 47.5, yn)
     well(-48.5, y2 - 1.5, 48.5, yn + 1.2)
@@ -778,11 +786,11 @@ def outstage(y0):
         net(e, ch1, [q.c] + mc.s_top + mse.d_top)
         outs[out] += mc.d_top + moc.d_bot
         outs[cross] += m_out_c.d_bot
-        net(i, ch1 + 2.4, [mirror.g] + m_in_c.d_bot, reach=[s * 22.2])
+        net(i, ch1 + 4.2, [mirror.g] + m_in_c.d_bot, reach=[s * 22.2])
         rail_pins += mirror.s_bot
-        net(d_in, ch1 + 3.0, [mirror.d_bot[0], mirror.d_bot[3]] + m_in_c.s_bot)
-        net(d_out, ch1 + 3.6, [mirror.d_bot[1], mirror.d_bot[2]] + m_out_c.s_bot)
-        net(so, ch1 + 4.2, mo.d_bot + moc.s_bot)
+        net(d_in, ch1 + 4.8, [mirror.d_bot[0], mirror.d_bot[3]] + m_in_c.s_bot)
+        net(d_out, ch1 + 5.4, [mirror.d_bot[1], mirror.d_bot[2]] + m_out_c.s_bot)
+        net(so, ch1 + 6.0, mo.d_bot + moc.s_bot)
         vcn_pins.append(mc.g)
         hold_pins.append(mse.g)
         vcp_pins += [m_in_c.g, m_out_c.g, moc.g]
@@ -790,16 +798,23 @@ def outstage(y0):
         avdd_pins += mo.s_top
         for dummy in dummies:
             avdd_pins += dummy.s_top + dummy.d_top + [dummy.g]
-        trunk(i, s * 22.2, y0 - 1.0, ch1 + 2.4, bottom="Metal3")
+        trunk(i, s * 22.2, y0 - 1.0, ch1 + 4.2, bottom="Metal3")
         trunk(y, s * 21.0, y0 - 1.0, y0 + 2.4, bottom="Metal3")
-        trunk(out, s * 49.5, ch1 + 0.6 + (0.6 if s > 0 else 0.0), yn + 3.0, upper="Metal3")
-    net("outp", ch1 + 0.6, outs["outp"], reach=[-49.5])
-    net("outn", ch1 + 1.2, outs["outn"], reach=[49.5])
-    net("os_rail", ch1 + 1.8, rail_pins)
+        trunk(out, s * 49.5, ch1 + (1.2 if s < 0 else 2.4), yn + 3.0, upper="Metal3")
+
+    # both outputs cross the whole core, so each runs between two avss shields
+    net("outp", ch1 + 1.2, outs["outp"], reach=[-49.5])
+    net("outn", ch1 + 2.4, outs["outn"], reach=[49.5])
+    for x in (-XSS, XSS):
+        for y in (ch1 + 0.6, ch1 + 1.8, ch1 + 3.0):
+            net("avss", y, [], reach=[-122.1, 122.1])
+        riser("avss", x, [ch1 + 0.6, ch1 + 1.8, ch1 + 3.0])
+        via(x, ch1 + 1.8, "Metal2", "TopMetal2")
+    net("os_rail", ch1 + 3.6, rail_pins)
     net("avss", y0 + 1.0, avss_pins)
     net("clamp", ch1, [cln.g], "Metal4")
     net("vcn", ch1 + 0.6, vcn_pins, "Metal4")
-    net("hold", ch1 + 1.2, hold_pins, "Metal4")
+    net("hold", ch1 + 3.0, hold_pins, "Metal4")
     net("vbp", yn + 1.5, vbp_pins, "Metal4")
     net("vcp", yn + 2.1, vcp_pins, "Metal4")
     net("clampb", yn + 2.7, [clp.g], "Metal4")
@@ -825,11 +840,11 @@ def comp(y0, y_b, y_out):
         net("mb" + n, y0 + 28.6, [inner.bottom, r_inner.ends[1]])
         net(same, y0 + 4.0, [r_inner.ends[0]], reach=[s * 122.1])
         net(b, y_b + 2.4, [inner.top], reach=[s * 17.2])
-        out_y = {"outp": y_out + 16.6, "outn": y_out + 17.2}
+        out_y = {"outp": y_out + 17.2, "outn": y_out + 18.4}
         trunk(cross, s * 121.5, y0 + 26.0, out_y[cross])
         trunk(same, s * 122.1, y0 + 4.0, out_y[same])
-    net("outp", y_out + 16.6, [], reach=[-122.1, 122.1])
-    net("outn", y_out + 17.2, [], reach=[-122.1, 122.1])
+    net("outp", y_out + 17.2, [], reach=[-122.1, 122.1])
+    net("outn", y_out + 18.4, [], reach=[-122.1, 122.1])
 
 
 y_gain1 = inbuf(inputs())
@@ -841,7 +856,7 @@ risers()
 y_top = y_band + 6.0
 
 # ports: inputs at the bottom, outputs and feedback ends at the top, bias and control lines on the left
-for s, out, fb, fb_y in ((-1, "outp", "fbp", 2.8), (1, "outn", "fbn", 3.4)):
+for s, out, fb, fb_y in ((-1, "outp", "fbp", 3.4), (1, "outn", "fbn", 3.4)):
     trunk(out, s * 49.5, y_band - 1.0, y_top, bottom="Metal3", upper="Metal3")
     label(out, "Metal3", s * 49.5, y_top - 0.3)
     trunk(fb, s * EDGE, fb_y, y_top, upper="Metal3")

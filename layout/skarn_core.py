@@ -293,10 +293,10 @@ def inputs():
         net(inp, 2.2, tie_mos.d_bot + [cf.bottom, Pin(rf[0].ends[0].x - 0.6, rf[0].ends[0].y)], reach=[s * 2.0])
         fb_end = Pin(rf[1].ends[0].x + 0.6, rf[1].ends[0].y)
 
-        # the feedback ends cross at the centre, fbp below fbn, and then run at one height beside the pins
+        # the feedback ends cross at the centre, fbp above fbn, and then run at one height beside the pins
         if s < 0:
-            net(fb, 2.8, [fb_end], reach=[-3.2])
-            trunk(fb, -3.2, 2.8, 3.4)
+            net(fb, 4.0, [fb_end], reach=[-3.2])
+            trunk(fb, -3.2, 3.4, 4.0)
             net(fb, 3.4, [cf.top], reach=[-3.2, s * EDGE])
         else:
             net(fb, 3.4, [cf.top, fb_end], reach=[s * EDGE])
@@ -385,8 +385,9 @@ def inbuf(y0):
         rail("avss", rail_y, -TRUNK["avss"] - 0.2, TRUNK["avss"] + 0.2, stacks=False)
         trunks.setdefault("avss", []).append(rail_y)
         yn = y + 6.8
-        low = {"p": y + 2.8, "n": y + 2.2}
-        high = {"p": yn + 4.4, "n": yn + 5.6}
+        # the pins swap heights from row to row, so each sees the avss rail below it equally
+        low = {"p": y + 2.8, "n": y + 2.2} if row == 0 else {"p": y + 2.2, "n": y + 2.8}
+        high = {"p": yn + 4.4, "n": yn + 5.6} if row == 0 else {"p": yn + 5.6, "n": yn + 4.4}
         ref_y = yn + 5.0
         emitters, collectors, ref, grounds = {"p": [], "n": []}, {"p": [], "n": []}, [], []
         for s in (-1, 1):
@@ -540,7 +541,7 @@ def inbuf(y0):
     trunks["ref"].append(c2 + 3.6)
     net("a", c2, across["a"], reach=[-2.6])
     net("an", c2 + 1.2, across["an"], reach=[2.6])
-    net("g0supply", c2 + 2.4, supply)
+    net("g0supply", c2 + 2.4, supply, "Metal4")
     net("avss", y + 0.6, avss)
     net("hold", c2 + 0.6, hold, "Metal4")
     net("vbp", yn + 1.5, vbp, "Metal4")
@@ -548,8 +549,8 @@ def inbuf(y0):
     trunks["avss"].append(y + 0.6)
     top_y = yn + 3.0
     trunk("a", -2.6, c2, top_y + 3.4)
-    trunk("an", 2.6, c2 + 1.2, top_y + 2.2)
-    trunk("vba", -59.5, c2 + 1.8, top_y + 2.8, bottom="Metal4")
+    trunk("an", 2.6, c2 + 1.2, top_y + 2.8)
+    trunk("vba", -59.5, c2 + 1.8, top_y + 4.6, bottom="Metal4")
     return top_y
 
 
@@ -582,7 +583,7 @@ def gain1(y0):
     qwb = Npn(1, 34.0, y1, diode=True)
     thick(-29.8, y2 - 0.6, 29.8, y2 + 9.3)
     net("a", y0 + 3.4, [qwa.b, qwb.e], reach=[-1.0])
-    net("an", y0 + 2.2, [qwa.e, qwb.b], reach=[1.0])
+    net("an", y0 + 2.8, [qwa.e, qwb.b], reach=[1.0])
     mt = Mos("nmosHV", 16, 1, 2, -1.46, y2)
     mct = Mos("nmosHV", 8, 1, 1, -4.5, y2, True)
     msw = Mos("pmosHV", 160, 1, 16, -11.12, y3)
@@ -591,9 +592,9 @@ def gain1(y0):
     rbt = Res("rppd", 0.5, 18.545, -48.62, y2, b=9)
     rbb = Res("rppd", 0.5, 21.06, -41.0, y2, b=5)
     rref = Res("rppd", 0.5, 19.335, 40.5, y2, b=11)
-    net("vba", y0 + 2.8, [qba.b], reach=[-31.0, -59.5])
+    net("vba", y0 + 4.6, [qba.b], reach=[-31.0, -59.5])
     net("vba", c2 + 4.2, mba.d_bot, reach=[-31.0])
-    trunk("vba", -31.0, y0 + 2.8, c2 + 4.2)
+    trunk("vba", -31.0, y0 + 4.6, c2 + 4.2)
     net("g1tail", c1 + 0.6, mt.d_bot)
     net("g1dropba", c1 + 3.0, [qba.e, rbt.ends[1], rbb.ends[1]])
     net("vcm", c1 + 3.6, [rbt.ends[0]], "Metal4")
@@ -631,7 +632,7 @@ def gain1(y0):
         tap = Pin(s * 34.7, y2 + 3.0)
         b, a, deg, bleed, bleed1 = ("b", "a", "g1degsense", "g1bleedb", "g1bleedcmo") if s < 0 else ("bn", "an", "g1degref", "g1bleedbn", "g1bleedother")
         mine = cmo if s < 0 else other
-        net(a, y0 + (3.4 if s < 0 else 2.2), [q9.b], reach=[s * 1.0])
+        net(a, y0 + (3.4 if s < 0 else 2.8), [q9.b], reach=[s * 1.0])
         avss_low += [dummy.b, dummy.e]
         if s < 0:
             sense.append(q11.b_up)
@@ -834,7 +835,7 @@ def comp(y0, y_b, y_out):
         n = "p" if s < 0 else "n"
         mark("miller_outer", n, outer)
         mark("miller_inner", n, inner)
-        net(a, y0 + (3.4 if s < 0 else 2.2), [outer.top], reach=[s * 3.4])
+        net(a, y0 + (3.4 if s < 0 else 2.8), [outer.top], reach=[s * 3.4])
         net("map" if s < 0 else "man", y0 + 4.0, [outer.bottom, r_outer.ends[0]])
         net(cross, y0 + 26.0, [r_outer.ends[1]], reach=[s * 121.5])
         net("mb" + n, y0 + 28.6, [inner.bottom, r_inner.ends[1]])

@@ -745,18 +745,21 @@ def outstage(y0):
     ptap(-50, 50, y0 + 1.0)
     y1 = y0 + 4.5
     ch1 = y1 + 11.5
-    y2 = ch1 + 7.8
+    y2 = ch1 + 8.4
     yn = y2 + 14.5
     ntap(-47.5, 47.5, yn)
     well(-48.5, y2 - 1.5, 48.5, yn + 1.2)
     cln = Mos("nmosHV", 4, 0.45, 2, -0.9, y1)
-    msw = Mos("pmosHV", 120, 0.5, 12, -5.43, y2)
-    clp = Mos("pmosHV", 8, 0.45, 2, 7.3, y2)
-    rail_pins = msw.d_bot
-    hold_pins = [msw.g]
-    avdd_pins = msw.s_top
-    vcp_pins, vbp_pins, vcn_pins, avss_pins = [], [], [], []
-    outs = {"outp": cln.d_bot + clp.d_bot, "outn": cln.s_bot + clp.s_bot}
+
+    # both offset sources as one 12-finger device on the axis, drains pnnppn
+    offset = Mos("pmosHV", 144, 1, 12, -span(1, 12) / 2, y2)
+    sources = {"p": [], "n": []}
+    for drain, pin, owner in zip(offset.drains, offset.d_bot, "pnnppn"):
+        mark("offset", "mo" + owner, drain)
+        sources[owner].append(pin)
+    rail_pins, hold_pins, avdd_pins = [], [], offset.s_top
+    vcp_pins, vbp_pins, vcn_pins, avss_pins = [], [offset.g], [], []
+    outs = {"outp": cln.d_bot, "outn": cln.s_bot}
     for s, n, out, cross in ((-1, "p", "outp", "outn"), (1, "n", "outn", "outp")):
         flip = s < 0
         q = Npn(2, s * 8.0, y1 + 5.0, flip)
@@ -774,13 +777,25 @@ def outstage(y0):
         x += s * (span(0.45, 1) + 0.3)
         m_out_c = Mos("pmosHV", 40, 0.45, 4, x, y2, flip)
         x += s * (span(0.45, 4) + 0.3)
-        mo = Mos("pmosHV", 72, 1, 6, x, y2, flip)
         pair = "m19_m20" if s < 0 else "m22_m23"
         mark(pair, pair[:3], mirror.drains[0], mirror.drains[3])
         mark(pair, pair[4:], mirror.drains[1], mirror.drains[2])
-        mark("offset", "mop" if s < 0 else "mon", *mo.drains)
-        x += s * (span(1, 6) + 0.3)
         moc = Mos("pmosHV", 24, 0.5, 2, x, y2, flip)
+        x += s * (span(0.5, 2) + 0.3)
+        msw = Mos("pmosHV", 60, 0.5, 6, x, y2, flip)
+        x += s * (span(0.5, 6) + 0.3)
+
+        # the clamp pmos ends the n side and a dummy of its size the p side
+        end = Mos("pmosHV", 8, 0.45, 2, x, y2, flip)
+        if s < 0:
+            avdd_pins += end.s_top + end.d_top + [end.g]
+        else:
+            clp = end
+            outs["outp"] += clp.d_bot
+            outs["outn"] += clp.s_bot
+        rail_pins += msw.d_bot
+        hold_pins.append(msw.g)
+        avdd_pins += msw.s_top
         y, i, e, d_in, d_out, so = "y" + n, "i" + n, "os_e" + n, "os_din" + n, "os_dout" + n, "os_so" + n
         net(y, y0 + 2.4, [q.b], reach=[s * 21.0])
         avss_pins += [q.e] + mse.s_bot
@@ -791,12 +806,10 @@ def outstage(y0):
         rail_pins += mirror.s_bot
         net(d_in, ch1 + 4.8, [mirror.d_bot[0], mirror.d_bot[3]] + m_in_c.s_bot)
         net(d_out, ch1 + 5.4, [mirror.d_bot[1], mirror.d_bot[2]] + m_out_c.s_bot)
-        net(so, ch1 + 6.0, mo.d_bot + moc.s_bot)
+        net(so, ch1 + (6.0 if s < 0 else 6.6), sources[n] + moc.s_bot)
         vcn_pins.append(mc.g)
         hold_pins.append(mse.g)
         vcp_pins += [m_in_c.g, m_out_c.g, moc.g]
-        vbp_pins.append(mo.g)
-        avdd_pins += mo.s_top
         for dummy in dummies:
             avdd_pins += dummy.s_top + dummy.d_top + [dummy.g]
         trunk(i, s * 22.2, y0 - 1.0, ch1 + 4.2, bottom="Metal3")
@@ -806,9 +819,9 @@ def outstage(y0):
     # both outputs cross the whole core, so each runs between two avss shields
     net("outp", ch1 + 1.2, outs["outp"], reach=[-49.5])
     net("outn", ch1 + 2.4, outs["outn"], reach=[49.5])
+    for y in (ch1 + 0.6, ch1 + 1.8, ch1 + 3.0):
+        net("avss", y, [], reach=[-122.1, 122.1])
     for x in (-XSS, XSS):
-        for y in (ch1 + 0.6, ch1 + 1.8, ch1 + 3.0):
-            net("avss", y, [], reach=[-122.1, 122.1])
         riser("avss", x, [ch1 + 0.6, ch1 + 1.8, ch1 + 3.0])
         via(x, ch1 + 1.8, "Metal2", "TopMetal2")
     net("os_rail", ch1 + 3.6, rail_pins)

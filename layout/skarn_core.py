@@ -6,6 +6,9 @@ sys.path += [kit, kit + "/pycell4klayout-api/source/python"]
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
+sys.path.append(os.path.dirname(os.path.abspath(__file__)))
+import centroid  # noqa: E402
+
 # kit rules, um
 Mn_a = 0.20
 Mn_b = 0.21
@@ -107,6 +110,13 @@ def track(y, x1, x2, layer="Metal2", width=TRACK):
 
 
 bias_rows = {}
+placed = {}
+
+
+def mark(group, member, *points):
+    for point in points:
+        point = getattr(point, "center", point)
+        placed.setdefault(group, {}).setdefault(member, []).append((point.x, point.y))
 
 
 def net(name, y, pins, layer="Metal2", reach=()):
@@ -152,6 +162,8 @@ class Mos:
         self.d_bot = [self.pin(trans, c, 0.2) for c in centers[1::2]]
         self.width = strips[-1].right + 1.0
         self.height = wf + 1.0
+        self.center = trans * boxes(cell, "Activ")[0].center()
+        self.drains = [trans * db.DPoint(c, wf / 2) for c in centers[1::2]]
 
     @staticmethod
     def draw(trans, layer, x1, y1, x2, y2):
@@ -174,6 +186,7 @@ class Npn:
         self.b_up = Mos.pin(trans, 0.6, -1.14)
         e = Mos.pin(trans, 0.0, 0.0)
         self.e = Pin(e.x, e.y, "Metal2")
+        self.center = trans * cell.dbbox().center()
 
 
 class Res:
@@ -185,6 +198,7 @@ class Res:
         trans = place(cell, x, y, flip)
         ends = [trans * b.center() for b in boxes(cell, "Metal1")]
         self.ends = [Pin(p.x, p.y) for p in sorted(ends, key=lambda p: (p.y, p.x))]
+        self.center = trans * cell.dbbox().center()
 
 
 class Cap:
@@ -200,6 +214,7 @@ class Cap:
         via(upper.x, upper.y, "Metal3", "TopMetal1")
         self.bottom = Pin(bottom.x, bottom.y, "Metal3")
         self.top = Pin(upper.x, upper.y, "Metal3")
+        self.center = trans * cell.dbbox().center()
 
 
 def ptap(x1, x2, y, stacks=True, span=None):
@@ -269,12 +284,22 @@ def frange(a, b, step):
 def inputs():
     ptap(-60, 60, 1.0)
     hold_pins = []
-    for s, inp, fb, fb_y, mid, mid_y in ((-1, "inp", "fbp", 2.8, "midp", 14.0), (1, "inn", "fbn", 3.4, "midn", 14.6)):
+    for s, inp, fb, mid, mid_y in ((-1, "inp", "fbp", "midp", 14.0), (1, "inn", "fbn", "midn", 14.6)):
         tie_mos = Mos("nmosHV", 12, 0.45, 4, s * 50, 5.0, s > 0)
         cf = Cap(25.8, s * CAPS, 5.0, db.DTrans.R90 if s < 0 else db.DTrans.M90 * db.DTrans.R90)
         rf = [Res("rppd", 2, 7.435, s * x - 1.0, 5.0) for x in (4.5, -1.5)]
+        mark("rf", inp[-1], *rf)
+        mark("cf", inp[-1], cf)
         net(inp, 2.2, tie_mos.d_bot + [cf.bottom, Pin(rf[0].ends[0].x - 0.6, rf[0].ends[0].y)], reach=[s * 2.0])
-        net(fb, fb_y, [cf.top, Pin(rf[1].ends[0].x + 0.6, rf[1].ends[0].y)], reach=[s * EDGE])
+        fb_end = Pin(rf[1].ends[0].x + 0.6, rf[1].ends[0].y)
+
+        # the feedback ends cross at the centre, fbp above fbn, and then run at one height beside the pins
+        if s < 0:
+            net(fb, 4.0, [fb_end], reach=[-3.2])
+            trunk(fb, -3.2, 3.4, 4.0)
+            net(fb, 3.4, [cf.top], reach=[-3.2, s * EDGE])
+        else:
+            net(fb, 3.4, [cf.top, fb_end], reach=[s * EDGE])
         net(mid, mid_y, [rf[0].ends[1], rf[1].ends[1]])
         net("avss", 1.0, tie_mos.s_bot)
         hold_pins.append(tie_mos.g)
@@ -298,8 +323,18 @@ UNITS = {
 }
 WIDTH = {"q1": 7.3, "q3": 12.85, "q4": 8.2, "q5": 8.2}
 
+# pin rows, slot by slot from the axis outwards and the same on both sides, so that each row is
+# symmetric and the two rows cross-couple; a dummy unit ends every row
+PIN_ROWS = ["nppnnp", "pnnppn"]
 
-def array(y0, s, kinds, x_in, emitter_net):
+
+def head(y0, kinds):
+    tops = [max(b.center().y for b in boxes(pcell("rppd", w="0.5u", l="%gu" % UNITS[k][3][0], b=UNITS[k][3][1]), "Metal1"))
+            for k in kinds if UNITS[k][3]]
+    return y0 + 2.2 + max(tops + [-0.2]) + 0.8
+
+
+def array(y0, s, kinds, x_in, emitter_net, link=None):
     resistors, xs, x = [], [], x_in
     for kind in kinds:
         nx, c_track, b_track, res = UNITS[kind]
@@ -307,12 +342,13 @@ def array(y0, s, kinds, x_in, emitter_net):
         resistors.append(Res("rppd", 0.5, res[0], s * (x + (3.0 if nx > 1 else 0.0)), y0 + 2.2, b=res[1], flip=s < 0) if res else None)
         x += WIDTH[kind]
     # the npn13G2 keep 0.9 um of TRANS clear of unrelated poly (npnG2.d1), so they sit above the resistor heads
-    link = max([r.ends[1].y for r in resistors if r] + [y0 + 2.0]) + 0.8
+    link = max([r.ends[1].y + 0.8 for r in resistors if r] + [y0 + 2.8, link or y0])
     yn = link + 4.0
     pins, emitters, grounds = [[], [], []], [], []
     for i, (kind, x, r) in enumerate(zip(kinds, xs, resistors)):
         nx, c_track, b_track, res = UNITS[kind]
         q = Npn(nx, s * (x + 3.35), yn, s < 0, diode=b_track is None)
+        mark("mirrors_" + emitter_net[-1], kind, q)
         pins[c_track].append(q.c)
         if b_track is not None:
             pins[b_track].append(q.b_up)
@@ -325,71 +361,99 @@ def array(y0, s, kinds, x_in, emitter_net):
                 link=link, rail=y0 + 0.6, top=yn + 6.2)
 
 
-# each band holds an inner and an outer row a side, with the trunks and bias columns between them; the q3 bands
-# come first because the last eight q3 units sit beside the later stages, which keeps q3 and the copies centred
-MIRROR_BANDS = [(["q3"] * 4, ["q3"] * 4), (["q3"] * 4, ["q3"] * 4), (["q3"] * 4, ["q3"] * 4),
-                (["q4", "q5", "q5", "q4", "q4", "q5", "q5"], ["q5", "q4", "q4", "q5", "q5", "q4"]),
-                (["q5", "q4", "q4", "q5", "q5", "q4", "q4"], ["q4", "q5", "q5", "q4", "q4", "q5"])]
-BESIDE_COPIES = ["q5", "q4", "q4", "q5", "q4", "q5"]
+# each band holds an inner and an outer row a side, with the trunks and bias columns between them; the inner
+# rows hold as many q3 units as copies and every row is a palindrome or pairs with one, so q3, q4 and q5 of a
+# side share one centroid, and the bands balance the q3 units against the copies in height
+MIRROR_BANDS = [(["q3"] * 4, ["q3"] * 4),
+                (["q4", "q3", "q5", "q5", "q3", "q4"], ["q4", "q5", "q4", "q5", "q4", "q5"]),
+                (["q5", "q3", "q4", "q4", "q3", "q5"], ["q5", "q4", "q5", "q4", "q5", "q4"]),
+                (["q3"] * 4, ["q3"] * 4),
+                (["q5", "q3", "q4", "q4", "q3", "q5"], ["q4", "q3", "q3", "q5"]),
+                (["q4", "q3", "q5", "q5", "q3", "q4"], ["q3"] * 4)]
+BESIDE_COPIES = ["q5", "q3", "q3", "q4"]
 TRUNK = {"inp": 60.4, "feed": 61.0, "sink": 61.6, "mir": 62.2, "cp": 62.8, "avss": 63.4}
 trunks = {}
 
 
 def inbuf(y0):
-    # pin transistors q1 with the shared reference q0 at the centre, and q2
+    # pin transistors q1 cross-coupled about the axis, the reference q0 on their centroid
     y = y0
-    q0 = [Npn(1, s * 3.75, y + 6.8, s < 0, diode=True) for s in (-1, 1)]
-    r0 = [Res("rppd", 1, 3.875, s * 3.75 - 0.5 * s, y + 13.0 + 2.3, b=1, flip=s < 0) for s in (-1, 1)]
-    inner = [min(r.ends, key=lambda p: abs(p.x - q.e.x)) for r, q in zip(r0, q0)]
-    outer = [p for r in r0 for p in r.ends if p not in inner]
-    ref = []
+    q0, r0 = {}, {}
     for row in range(2):
         rail_y = y + 0.6
         ptap(-58.0, 58.0, rail_y, stacks=row == 0)
         rail("avss", rail_y, -TRUNK["avss"] - 0.2, TRUNK["avss"] + 0.2, stacks=False)
         trunks.setdefault("avss", []).append(rail_y)
-        for s, n in ((-1, "p"), (1, "n")):
-            r = array(y, s, ["q1"] * 6, 8.0, "e1" + n)
-            inp = "inp" if s < 0 else "inn"
-            emitters = r["emitters"]
-            cp_pins = r["pins"][0]
-            if row == 1:
-                q2 = Npn(1, s * (8.0 + 6 * 7.3 + 3.35), r["link"] + 4.0, s < 0)
-                emitters.append(q2.c)
-                cp_pins.append(q2.b_up)
-                net("mir" + n, r["tracks"][2], [q2.e], reach=[s * TRUNK["mir"]])
-                trunks.setdefault("mir" + n, []).append(r["tracks"][2])
-            net(inp, r["link"], emitters, reach=[s * TRUNK["inp"]])
-            trunks.setdefault(inp, []).append(r["link"])
-            net("c" + n, r["tracks"][0], cp_pins, reach=[s * TRUNK["cp"]] + ([s * 101.0] if row == 1 else []))
-            trunks.setdefault("c" + n, []).append(r["tracks"][0])
-            ref += r["pins"][1]
-        ref_y = r["tracks"][1]
-        if row == 0:
-            ref += [q.c for q in q0]
-            for q, end, n in zip(q0, inner, "ab"):
-                net("deg" + n, r["tracks"][2], [q.e, end])
-            vcm_y = r["tracks"][0]
+        yn = y + 6.8
+        # the pins swap heights from row to row, so each sees the avss rail below it equally
+        low = {"p": y + 2.8, "n": y + 2.2} if row == 0 else {"p": y + 2.2, "n": y + 2.8}
+        high = {"p": yn + 4.4, "n": yn + 5.6} if row == 0 else {"p": yn + 5.6, "n": yn + 4.4}
+        ref_y = yn + 5.0
+        emitters, collectors, ref, grounds = {"p": [], "n": []}, {"p": [], "n": []}, [], []
+        for s in (-1, 1):
+            for k, n in enumerate(PIN_ROWS[row] + "d"):
+                q = Npn(1, s * (11.35 + 7.3 * k), yn, s < 0, diode=n == "d")
+                if n == "d":
+                    grounds += [q.e, q.b_up]
+                    continue
+                mark("q1", n, q)
+                emitters[n].append(q.e)
+                collectors[n].append(q.c)
+                ref.append(q.b_up)
+
+        # q0a with r0b in row 0, r0a with q0b in row 1, diagonal about the centre
+        side = -1 if row == 0 else 1
+        name = "ab"[row]
+        q0[name] = Npn(1, side * 3.75, yn, side < 0, diode=True)
+        mark("q1", "q0", q0[name])
+        ref.append(q0[name].c)
+        r0["ba"[row]] = Res("rppd", 1, 3.875, -side * 3.25, y + (5.0 if row == 0 else 4.0), b=1, flip=side > 0)
+        for n in "pn":
+            pin = "inp" if n == "p" else "inn"
+            net(pin, low[n], emitters[n], reach=[(-1 if n == "p" else 1) * TRUNK["inp"]])
+            trunks.setdefault(pin, []).append(low[n])
+            reach = [(-1 if n == "p" else 1) * x for x in ([TRUNK["cp"], 101.0] if row == 1 else [TRUNK["cp"]])]
+            net("c" + n, high[n], collectors[n], reach=reach)
+            trunks.setdefault("c" + n, []).append(high[n])
+        net("avss", rail_y, grounds)
         net("ref", ref_y, ref, reach=[0.0])
         trunks.setdefault("ref", []).append(ref_y)
-        ref = []
-        y = r["top"]
+        if row == 0:
+            vcm_y = yn + 4.4
+        y = yn + 6.2
+    inner = {n: min(r0[n].ends, key=lambda p: abs(abs(p.x) - 3.75)) for n in "ab"}
+    outer = [p for n in "ab" for p in r0[n].ends if p is not inner[n]]
+    for n in "ab":
+        net("deg" + n, inner[n].y, [q0[n].e, inner[n]])
     net("vcm", vcm_y, outer, "Metal4")
     for s, n in ((-1, "p"), (1, "n")):
         c1 = Cap(18, s * 104.0, 20.0, db.DTrans.R90 if s < 0 else db.DTrans.M90 * db.DTrans.R90)
-        net("c" + n, y0 + 24.2, [c1.top])
+        net("c" + n, trunks["c" + n][-1], [c1.top])
         net("avss", 1.0, [c1.bottom], reach=[s * 60.0])
     trunks["inp"].append(2.2)
     trunks["inn"].append(2.2)
 
     # mirror arrays: q3 diodes, q4 and q5 copies, each unit with its emitter resistor
-    for inner, outer in MIRROR_BANDS:
+    for band, (inner, outer) in enumerate(MIRROR_BANDS):
         ptap(-122.0, 122.0, y + 0.6, stacks=False)
         trunks["avss"].append(y + 0.6)
         grounds = []
         for s, n in ((-1, "p"), (1, "n")):
-            rows = [array(y, s, inner, 1.5, "e3" + n)] + ([array(y, s, outer, OUTER, "e3" + n)] if outer else [])
+            link = head(y, inner + outer)
+            rows = [array(y, s, inner, 1.5, "e3" + n, link), array(y, s, outer, OUTER, "e3" + n, link)]
             r = rows[0]
+
+            # q2 ends the first band, beside the trunks that it joins
+            if band == 0:
+                yq = r["link"] + 4.0
+                q2 = Npn(1, s * 56.25, yq, s < 0)
+                pin = "inp" if s < 0 else "inn"
+                net(pin, yq + 2.4, [q2.c], reach=[s * TRUNK["inp"]])
+                trunks[pin].append(yq + 2.4)
+                net("c" + n, yq - 2.0, [q2.b_up], reach=[s * TRUNK["cp"]])
+                trunks["c" + n].append(yq - 2.0)
+                net("mir" + n, yq + 3.0, [q2.e], reach=[s * TRUNK["mir"]])
+                trunks["mir" + n] = [yq + 3.0]
             for k, name in enumerate(("mir", "sink", "feed")):
                 pins = [p for row in rows for p in row["pins"][k]]
                 if pins:
@@ -413,12 +477,12 @@ def inbuf(y0):
     y3 = c2 + 5.0
     yn = y3 + 15.5
     ntap(-58.0, 58.0, yn)
-    well(-59.0, y3 - 1.5, 59.0, yn + 1.2)
+    well(-59.6, y3 - 1.5, 59.6, yn + 1.2)
     thick(-23.0, y2 - 0.6, 23.0, y2 + 9.3)
     m0 = Mos("pmosHV", 16, 1, 2, -1.53, y3)
-    msw = Mos("pmosHV", 40, 0.5, 4, 52.6, y3)
-    supply, avdd, vbp, hold, avss = msw.d_bot, msw.s_top + m0.s_top, [m0.g], [msw.g], []
+    supply, avdd, vbp, hold, avss = [], m0.s_top, [m0.g], [], []
     across = {"a": [], "an": []}
+    pin_currents = {"p": [], "n": []}
     for s, n, a, cross in ((-1, "p", "a", "an"), (1, "n", "an", "a")):
         flip = s < 0
         m4 = Mos("nmosHV", 16, 0.5, 2, s * 10.0, y2, flip)
@@ -426,9 +490,33 @@ def inbuf(y0):
         mc = Mos("nmosHV", 2, 0.5, 1, s * 17.0, y2, flip)
         md = Mos("nmosHV", 2, 0.5, 1, s * 20.0, y2, flip)
         rload = Res("rppd", 0.5, 9.06, s * 25.0 - (12.74 if s < 0 else 0.0), y2 + 9.6, b=19, flip=db.DTrans.M0)
-        m1 = [Mos("pmosHV", 26, 1, 2, s * (4.0 + 4.3 * k), y3, flip) for k in range(8)]
-        m6 = Mos("pmosHV", 16, 2, 2, s * 39.0, y3, flip)
-        m7 = Mos("pmosHV", 16, 2, 2, s * 45.5, y3, flip)
+
+        # the m1 units of both pins share gate and source, so each half of the row is one 16-finger device
+        # whose drains alternate in pairs; the right half is the complement, so each pin owns one end of each half
+        x = s * 4.3
+        m1 = Mos("pmosHV", 208, 1, 16, x, y3, flip)
+        for drain, owner in zip(m1.drains, "pnnppnnp" if s < 0 else "nppnnppn"):
+            mark("m1", owner, drain)
+        for pin, owner in zip(m1.d_bot, "pnnppnnp" if s < 0 else "nppnnppn"):
+            pin_currents[owner].append(pin)
+        x += s * (span(1, 16) + 0.3)
+
+        msw = Mos("pmosHV", 20, 0.5, 2, x, y3, flip)
+        x += s * (span(0.5, 2) + 0.3)
+
+        # m6 and m7 share gate and source too: one 8-finger device, drains ABBA, between two dummies
+        dummies = [Mos("pmosHV", 4, 2, 1, x, y3, flip)]
+        x += s * (span(2, 1) + 0.3)
+        copy = Mos("pmosHV", 32, 2, 8, x, y3, flip)
+        x += s * (span(2, 8) + 0.3)
+        dummies.append(Mos("pmosHV", 4, 2, 1, x, y3, flip))
+        mark("m6_m7_" + n, "m6", copy.drains[0], copy.drains[3])
+        mark("m6_m7_" + n, "m7", copy.drains[1], copy.drains[2])
+        for dummy in dummies:
+            avdd += dummy.s_top + dummy.d_top + [dummy.g]
+        supply += msw.d_bot
+        avdd += msw.s_top
+        hold.append(msw.g)
         cp = "c" + n
         net("sink" + n, c1 + 0.6, m4.s_bot, reach=[s * TRUNK["sink"]])
         net("feed" + n, c1 + 1.2, m5.s_bot, reach=[s * TRUNK["feed"]])
@@ -438,20 +526,22 @@ def inbuf(y0):
         trunks[cp].append(c1 + 1.8)
         avss += mc.s_bot + md.s_bot
         across[a] += m4.d_top + [rload.ends[0 if s < 0 else 1]]
-        across[cross] += m7.d_bot
-        net("diode" + n, c2 + 0.6, m5.d_top + md.d_top + m6.d_bot + [m6.g, m7.g])
-        supply += m6.s_bot + m7.s_bot
-        net(cp, c2 + 3.0, [m4.g, m5.g] + [p for m in m1 for p in m.d_bot], reach=[s * TRUNK["cp"]])
-        trunks[cp].append(c2 + 3.0)
-        vbp += [m.g for m in m1]
-        avdd += [p for m in m1 for p in m.s_top]
+        across[cross] += [copy.d_bot[1], copy.d_bot[2]]
+        net("diode" + n, c2 + 0.6, m5.d_top + md.d_top + [copy.d_bot[0], copy.d_bot[3], copy.g])
+        supply += copy.s_bot
+        pin_currents[n] += [m4.g, m5.g]
+        vbp.append(m1.g)
+        avdd += m1.s_top
         hold += [mc.g, md.g]
-        net("vba", c2 + 1.8, [rload.ends[1 if s < 0 else 0]], reach=[-59.5])
+        net("vba", c2 + 1.8, [rload.ends[1 if s < 0 else 0]], "Metal4", reach=[-59.5])
+    for n, level in (("p", c2 + 3.0), ("n", c2 + 4.2)):
+        net("c" + n, level, pin_currents[n], reach=[TRUNK["cp"] * (-1 if n == "p" else 1)])
+        trunks["c" + n].append(level)
     net("ref", c2 + 3.6, m0.d_bot, reach=[0.0])
     trunks["ref"].append(c2 + 3.6)
     net("a", c2, across["a"], reach=[-2.6])
     net("an", c2 + 1.2, across["an"], reach=[2.6])
-    net("g0supply", c2 + 2.4, supply)
+    net("g0supply", c2 + 2.4, supply, "Metal4")
     net("avss", y + 0.6, avss)
     net("hold", c2 + 0.6, hold, "Metal4")
     net("vbp", yn + 1.5, vbp, "Metal4")
@@ -459,22 +549,9 @@ def inbuf(y0):
     trunks["avss"].append(y + 0.6)
     top_y = yn + 3.0
     trunk("a", -2.6, c2, top_y + 3.4)
-    trunk("an", 2.6, c2 + 1.2, top_y + 2.2)
-    trunk("vba", -59.5, c2 + 1.8, top_y + 2.8)
+    trunk("an", 2.6, c2 + 1.2, top_y + 2.8)
+    trunk("vba", -59.5, c2 + 1.8, top_y + 4.6, bottom="Metal4")
     return top_y
-
-
-# last q3 units beside the later stages, two rows below the output lines and one above
-
-def beside_stages(y_rows):
-    for y, kinds in zip(y_rows, (["q3"] * 3, ["q3"] * 3, ["q3"] * 2)):
-        for s, n in ((-1, "p"), (1, "n")):
-            ptap(s * (OUTER - 0.5), s * 112.0, y + 0.6, stacks=False, span=(s * TRUNK["avss"], s * 112.0))
-            r = array(y, s, kinds, OUTER, "e3" + n)
-            net("mir" + n, r["tracks"][0], r["pins"][0], reach=[s * TRUNK["mir"]])
-            trunks["mir" + n].append(r["tracks"][0])
-            net("avss", y + 0.6, r["grounds"])
-        trunks["avss"].append(y + 0.6)
 
 
 def risers():
@@ -506,7 +583,7 @@ def gain1(y0):
     qwb = Npn(1, 34.0, y1, diode=True)
     thick(-29.8, y2 - 0.6, 29.8, y2 + 9.3)
     net("a", y0 + 3.4, [qwa.b, qwb.e], reach=[-1.0])
-    net("an", y0 + 2.2, [qwa.e, qwb.b], reach=[1.0])
+    net("an", y0 + 2.8, [qwa.e, qwb.b], reach=[1.0])
     mt = Mos("nmosHV", 16, 1, 2, -1.46, y2)
     mct = Mos("nmosHV", 8, 1, 1, -4.5, y2, True)
     msw = Mos("pmosHV", 160, 1, 16, -11.12, y3)
@@ -515,9 +592,9 @@ def gain1(y0):
     rbt = Res("rppd", 0.5, 18.545, -48.62, y2, b=9)
     rbb = Res("rppd", 0.5, 21.06, -41.0, y2, b=5)
     rref = Res("rppd", 0.5, 19.335, 40.5, y2, b=11)
-    net("vba", y0 + 2.8, [qba.b], reach=[-31.0, -59.5])
+    net("vba", y0 + 4.6, [qba.b], reach=[-31.0, -59.5])
     net("vba", c2 + 4.2, mba.d_bot, reach=[-31.0])
-    trunk("vba", -31.0, y0 + 2.8, c2 + 4.2)
+    trunk("vba", -31.0, y0 + 4.6, c2 + 4.2)
     net("g1tail", c1 + 0.6, mt.d_bot)
     net("g1dropba", c1 + 3.0, [qba.e, rbt.ends[1], rbb.ends[1]])
     net("vcm", c1 + 3.6, [rbt.ends[0]], "Metal4")
@@ -536,6 +613,8 @@ def gain1(y0):
         q9 = Npn(1, s * 4.0, y1, flip)
         q11 = Npn(1, s * 11.5, y1, flip)
         dummy = Npn(1, s * 19.0, y1, flip, diode=True)
+        mark("q9_q10", "q9" if s < 0 else "q10", q9)
+        mark("q11_q12", "q11" if s < 0 else "q12", q11)
         cs = Cap(8, s * 37.5 - (8.0 if s < 0 else 0.5), y1 + 5.0, db.DTrans.M0)
         rd = Res("rppd", 1, 3.5, s * 9.0 - 0.5, y2)
         mbl = Mos("nmosHV", 2, 1, 1, s * 12.0, y2, flip)
@@ -553,7 +632,7 @@ def gain1(y0):
         tap = Pin(s * 34.7, y2 + 3.0)
         b, a, deg, bleed, bleed1 = ("b", "a", "g1degsense", "g1bleedb", "g1bleedcmo") if s < 0 else ("bn", "an", "g1degref", "g1bleedbn", "g1bleedother")
         mine = cmo if s < 0 else other
-        net(a, y0 + (3.4 if s < 0 else 2.2), [q9.b], reach=[s * 1.0])
+        net(a, y0 + (3.4 if s < 0 else 2.8), [q9.b], reach=[s * 1.0])
         avss_low += [dummy.b, dummy.e]
         if s < 0:
             sense.append(q11.b_up)
@@ -649,7 +728,7 @@ def gain2(y0):
     net("g2top", ch1 + 2.2, top_pins)
     net("g2mid", ch1 + 2.8, [qra.e, qrb.c, rrb.ends[0]])
     net("vrb", ch1 + 3.4, vrb_pins, reach=[-8.4])
-    net("vrb", y0 + 3.0, vrb_low, reach=[-8.4, 39.0])
+    net("vrb", y0 + 3.0, vrb_low, reach=[-39.0, 39.0])
     trunk("vrb", -8.4, y0 + 3.0, ch1 + 3.4)
     net("avss", y0 + 1.0, avss_low)
     net("avss", ch1, avss_high)
@@ -666,18 +745,21 @@ def outstage(y0):
     ptap(-50, 50, y0 + 1.0)
     y1 = y0 + 4.5
     ch1 = y1 + 11.5
-    y2 = ch1 + 6.0
+    y2 = ch1 + 8.4
     yn = y2 + 14.5
     ntap(-47.5, 47.5, yn)
     well(-48.5, y2 - 1.5, 48.5, yn + 1.2)
     cln = Mos("nmosHV", 4, 0.45, 2, -0.9, y1)
-    msw = Mos("pmosHV", 120, 0.5, 12, -5.43, y2)
-    clp = Mos("pmosHV", 8, 0.45, 2, 7.3, y2)
-    rail_pins = msw.d_bot
-    hold_pins = [msw.g]
-    avdd_pins = msw.s_top
-    vcp_pins, vbp_pins, vcn_pins, avss_pins = [], [], [], []
-    outs = {"outp": cln.d_bot + clp.d_bot, "outn": cln.s_bot + clp.s_bot}
+
+    # both offset sources as one 12-finger device on the axis, drains pnnppn
+    offset = Mos("pmosHV", 144, 1, 12, -span(1, 12) / 2, y2)
+    sources = {"p": [], "n": []}
+    for drain, pin, owner in zip(offset.drains, offset.d_bot, "pnnppn"):
+        mark("offset", "mo" + owner, drain)
+        sources[owner].append(pin)
+    rail_pins, hold_pins, avdd_pins = [], [], offset.s_top
+    vcp_pins, vbp_pins, vcn_pins, avss_pins = [], [offset.g], [], []
+    outs = {"outp": cln.d_bot, "outn": cln.s_bot}
     for s, n, out, cross in ((-1, "p", "outp", "outn"), (1, "n", "outn", "outp")):
         flip = s < 0
         q = Npn(2, s * 8.0, y1 + 5.0, flip)
@@ -695,37 +777,58 @@ def outstage(y0):
         x += s * (span(0.45, 1) + 0.3)
         m_out_c = Mos("pmosHV", 40, 0.45, 4, x, y2, flip)
         x += s * (span(0.45, 4) + 0.3)
-        mo = Mos("pmosHV", 72, 1, 6, x, y2, flip)
-        x += s * (span(1, 6) + 0.3)
+        pair = "m19_m20" if s < 0 else "m22_m23"
+        mark(pair, pair[:3], mirror.drains[0], mirror.drains[3])
+        mark(pair, pair[4:], mirror.drains[1], mirror.drains[2])
         moc = Mos("pmosHV", 24, 0.5, 2, x, y2, flip)
+        x += s * (span(0.5, 2) + 0.3)
+        msw = Mos("pmosHV", 60, 0.5, 6, x, y2, flip)
+        x += s * (span(0.5, 6) + 0.3)
+
+        # the clamp pmos ends the n side and a dummy of its size the p side
+        end = Mos("pmosHV", 8, 0.45, 2, x, y2, flip)
+        if s < 0:
+            avdd_pins += end.s_top + end.d_top + [end.g]
+        else:
+            clp = end
+            outs["outp"] += clp.d_bot
+            outs["outn"] += clp.s_bot
+        rail_pins += msw.d_bot
+        hold_pins.append(msw.g)
+        avdd_pins += msw.s_top
         y, i, e, d_in, d_out, so = "y" + n, "i" + n, "os_e" + n, "os_din" + n, "os_dout" + n, "os_so" + n
         net(y, y0 + 2.4, [q.b], reach=[s * 21.0])
         avss_pins += [q.e] + mse.s_bot
         net(e, ch1, [q.c] + mc.s_top + mse.d_top)
         outs[out] += mc.d_top + moc.d_bot
         outs[cross] += m_out_c.d_bot
-        net(i, ch1 + 2.4, [mirror.g] + m_in_c.d_bot, reach=[s * 22.2])
+        net(i, ch1 + 4.2, [mirror.g] + m_in_c.d_bot, reach=[s * 22.2])
         rail_pins += mirror.s_bot
-        net(d_in, ch1 + 3.0, [mirror.d_bot[0], mirror.d_bot[3]] + m_in_c.s_bot)
-        net(d_out, ch1 + 3.6, [mirror.d_bot[1], mirror.d_bot[2]] + m_out_c.s_bot)
-        net(so, ch1 + 4.2, mo.d_bot + moc.s_bot)
+        net(d_in, ch1 + 4.8, [mirror.d_bot[0], mirror.d_bot[3]] + m_in_c.s_bot)
+        net(d_out, ch1 + 5.4, [mirror.d_bot[1], mirror.d_bot[2]] + m_out_c.s_bot)
+        net(so, ch1 + (6.0 if s < 0 else 6.6), sources[n] + moc.s_bot)
         vcn_pins.append(mc.g)
         hold_pins.append(mse.g)
         vcp_pins += [m_in_c.g, m_out_c.g, moc.g]
-        vbp_pins.append(mo.g)
-        avdd_pins += mo.s_top
         for dummy in dummies:
             avdd_pins += dummy.s_top + dummy.d_top + [dummy.g]
-        trunk(i, s * 22.2, y0 - 1.0, ch1 + 2.4, bottom="Metal3")
+        trunk(i, s * 22.2, y0 - 1.0, ch1 + 4.2, bottom="Metal3")
         trunk(y, s * 21.0, y0 - 1.0, y0 + 2.4, bottom="Metal3")
-        trunk(out, s * 49.5, ch1 + 0.6 + (0.6 if s > 0 else 0.0), yn + 3.0, upper="Metal3")
-    net("outp", ch1 + 0.6, outs["outp"], reach=[-49.5])
-    net("outn", ch1 + 1.2, outs["outn"], reach=[49.5])
-    net("os_rail", ch1 + 1.8, rail_pins)
+        trunk(out, s * 49.5, ch1 + (1.2 if s < 0 else 2.4), yn + 3.0, upper="Metal3")
+
+    # both outputs cross the whole core, so each runs between two avss shields
+    net("outp", ch1 + 1.2, outs["outp"], reach=[-49.5])
+    net("outn", ch1 + 2.4, outs["outn"], reach=[49.5])
+    for y in (ch1 + 0.6, ch1 + 1.8, ch1 + 3.0):
+        net("avss", y, [], reach=[-122.1, 122.1])
+    for x in (-XSS, XSS):
+        riser("avss", x, [ch1 + 0.6, ch1 + 1.8, ch1 + 3.0])
+        via(x, ch1 + 1.8, "Metal2", "TopMetal2")
+    net("os_rail", ch1 + 3.6, rail_pins)
     net("avss", y0 + 1.0, avss_pins)
     net("clamp", ch1, [cln.g], "Metal4")
     net("vcn", ch1 + 0.6, vcn_pins, "Metal4")
-    net("hold", ch1 + 1.2, hold_pins, "Metal4")
+    net("hold", ch1 + 3.0, hold_pins, "Metal4")
     net("vbp", yn + 1.5, vbp_pins, "Metal4")
     net("vcp", yn + 2.1, vcp_pins, "Metal4")
     net("clampb", yn + 2.7, [clp.g], "Metal4")
@@ -743,17 +846,19 @@ def comp(y0, y_b, y_out):
         r_outer = Res("rsil", 0.5, 20, s * 98.0 - 0.25, y0 + 5.0)
         r_inner = Res("rsil", 0.5, 20, s * 104.0 - 0.25, y0 + 5.0)
         n = "p" if s < 0 else "n"
-        net(a, y0 + (3.4 if s < 0 else 2.2), [outer.top], reach=[s * 3.4])
+        mark("miller_outer", n, outer)
+        mark("miller_inner", n, inner)
+        net(a, y0 + (3.4 if s < 0 else 2.8), [outer.top], reach=[s * 3.4])
         net("map" if s < 0 else "man", y0 + 4.0, [outer.bottom, r_outer.ends[0]])
         net(cross, y0 + 26.0, [r_outer.ends[1]], reach=[s * 121.5])
         net("mb" + n, y0 + 28.6, [inner.bottom, r_inner.ends[1]])
         net(same, y0 + 4.0, [r_inner.ends[0]], reach=[s * 122.1])
         net(b, y_b + 2.4, [inner.top], reach=[s * 17.2])
-        out_y = {"outp": y_out + 16.6, "outn": y_out + 17.2}
+        out_y = {"outp": y_out + 17.2, "outn": y_out + 18.4}
         trunk(cross, s * 121.5, y0 + 26.0, out_y[cross])
         trunk(same, s * 122.1, y0 + 4.0, out_y[same])
-    net("outp", y_out + 16.6, [], reach=[-122.1, 122.1])
-    net("outn", y_out + 17.2, [], reach=[-122.1, 122.1])
+    net("outp", y_out + 17.2, [], reach=[-122.1, 122.1])
+    net("outn", y_out + 18.4, [], reach=[-122.1, 122.1])
 
 
 y_gain1 = inbuf(inputs())
@@ -761,12 +866,11 @@ y_gain2 = gain1(y_gain1)
 y_out = gain2(y_gain2)
 y_band = outstage(y_out)
 comp(y_gain1, y_gain2, y_out)
-beside_stages([y_gain1 + 72.0, y_gain1 + 90.3, y_out + 17.5])
 risers()
 y_top = y_band + 6.0
 
 # ports: inputs at the bottom, outputs and feedback ends at the top, bias and control lines on the left
-for s, out, fb, fb_y in ((-1, "outp", "fbp", 2.8), (1, "outn", "fbn", 3.4)):
+for s, out, fb, fb_y in ((-1, "outp", "fbp", 3.4), (1, "outn", "fbn", 3.4)):
     trunk(out, s * 49.5, y_band - 1.0, y_top, bottom="Metal3", upper="Metal3")
     label(out, "Metal3", s * 49.5, y_top - 0.3)
     trunk(fb, s * EDGE, fb_y, y_top, upper="Metal3")
@@ -798,4 +902,16 @@ for layer, nets in by_layer.items():
                 print("%s touches %s on %s at %s" % (name, other, layer, region.interacting(region2).bbox().to_dtype(layout.dbu)))
 if shorts:
     sys.exit(1)
+
+# centroids of the matched groups, from the placed instances
+CHECKS = [("q1", "p", "n", 1.0), ("q1", "p", "q0", 1.0), ("q1", "n", "q0", 1.0), ("m1", "p", "n", 1.0)]
+CHECKS += [("mirrors_" + n, "q3", copy, 2.0) for n in "pn" for copy in ("q4", "q5")]
+CHECKS += [("m6_m7_" + n, "m6", "m7", 1.0) for n in "pn"]
+CHECKS += [("q9_q10", "q9", "q10", None), ("q11_q12", "q11", "q12", None)]
+CHECKS += [("m19_m20", "m19", "m20", 1.0), ("m22_m23", "m22", "m23", 1.0), ("offset", "mop", "mon", 1.0)]
+CHECKS += [("rf", "p", "n", 3.0), ("cf", "p", "n", None), ("miller_outer", "p", "n", None), ("miller_inner", "p", "n", None)]
+rows = centroid.measure(placed, CHECKS)
+print("\n".join(centroid.report(rows)))
+for group, pair, value, limit in centroid.over(rows):
+    print("%s %s: %.2f um, above %g um" % (group, pair, value, limit))
 layout.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/skarn_core.gds")

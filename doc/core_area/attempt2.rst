@@ -8,3 +8,6 @@ wide-metal violation, and the extracted core's bandwidth met at every corner (54
 in ``signoff run signoff/skarn_core.toml`` at commit 3ca1504 and in every clean-clone run of
 ``.ci/run`` since. This drawing is kept. Its height is still set by the buffer's 156 unit
 devices, which the offset needs (see attempt 3).
+
+The common-centroid redraw of this arrangement, with the mirror units in six bands, measures
+248.6 um by 368.5 um, 91,612 um2 (``signoff run signoff/skarn_core.toml`` at commit 837f0c6).

@@ -9,11 +9,13 @@ skarn-sense supply_order: skarn_channel powered up in either supply order with t
 .param ipinp=200u
 .param ipinn=200u
 .param clk_start=20n
+.param clk_edge=1n
+.param step_limit=1n
 .param settled={max(avdd_start, dvdd_start) + ramp + 0.3u}
 
 vavdd avdd 0 pwl(0 0 {avdd_start} 0 {avdd_start + ramp} {vdd})
 vdvdd dvdd 0 pwl(0 0 {dvdd_start} 0 {dvdd_start + ramp} {dvdd})
-vclk clkpad 0 pulse(0 {dvdd} {clk_start} 1n 1n 24n 50n)
+vclk clkpad 0 pulse(0 {dvdd} {clk_start} {clk_edge} {clk_edge} {25n - clk_edge} 50n)
 rclk clkpad clk 50
 cclk clk 0 0.5p
 vrst rst_n 0 pwl(0 0 {settled - 0.1u} 0 {settled - 0.1u + 1n} {dvdd})
@@ -33,7 +35,7 @@ xdut inp inn outp outn clk rst_n en ready avdd 0 dvdd 0 skarn_channel
 
 .option method=gear
 * a 5 ns step limit stopped the slow corner at a counting edge in WAKE
-.tran 2n {settled + 2.3u} 0 1n uic
+.tran 2n {settled + 2.3u} 0 {step_limit} uic
 .control
 save outp outn ready inp inn en vavdd#branch xdut.clamp xdut.bias_en xdut.xafe.clampa xdut.xafe.en
 .include ../build/probes/channel.save.inc

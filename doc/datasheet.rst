@@ -160,7 +160,7 @@ Power-down and wake
 -------------------
 
 The sequencer synchronises en with two flops and runs OFF, WAKE (20 cycles), SETTLE
-(8 cycles) and ON. Its registered outputs bias_en, clamp and ready change on one clock edge.
+(6 cycles) and ON. Its registered outputs bias_en, clamp and ready change on one clock edge.
 In OFF every bias line sits at its off rail, the output clamp shorts outp to outn and each
 pin is tied to avss by an sg13_hv NMOS. Switches in the core hold every npn13G2 collector
 that feeds a PMOS mirror, and the nodes b and bn, at avss, with the mirror sources opened.
@@ -174,6 +174,13 @@ so a pin current that arrives before avdd cannot ride the pin up through the inp
 The running bias holds these ties off; their 408 kOhm gate resistors draw 2.9 uA of common-mode
 current from each pin in operation.
 
+At the clamp release both pins start near avss while the output stage and the common-mode loop
+take some 50 ns to come up. A pin that takes current from its source would rise alone in that
+time and the pins would reach the outputs with the wrong sign, so skarn_pintie shorts inp to
+inn through an 80 um sg13_hv NMOS (about 150 Ohm) for some 140 ns after the release. The pins
+then rise together, and the largest output of the wrong sign after the release is the project
+row release_excursion (at most 80 mV).
+
 .. list-table::
    :header-rows: 1
 
@@ -184,7 +191,7 @@ current from each pin in operation.
    * - clamp released, core released
      - 1.12 us
    * - ready
-     - 1.52 us
+     - 1.42 us
 
 Electrical characteristics
 --------------------------
@@ -371,39 +378,100 @@ Supply rejection
 ----------------
 
 The bench supply_rejection puts a 1 V ac ripple on avdd of skarn_afe, on, with the benches'
-sources and loads, and reads the differential and the common-mode output. The figures are in
-dB of output per volt of ripple, on the extracted core (``make coa``). The differential part
-is set by mismatch; the typical corner was run with 20 fixed-seed mismatch samples (``signoff
-sim benches/outside_ci.toml supply_rejection --corner tt --samples 20``).
+sources and loads and a dc current in each pin, and reads the differential and the common-mode
+output. The figures are in dB of output per volt of ripple, on the extracted core of the
+common-centroid drawing, from ``make rejection`` at commit 669bde6: ``signoff sim
+benches/outside_ci.toml supply_rejection --corner CORNER --at ipin=I`` at each corner, and the
+same at tt with ``--samples 20`` (fixed seeds), whose worst sample and sigma are given.
 
 .. list-table::
    :header-rows: 1
 
-   * - Output
+   * - Input per pin
+     - Output
      - Slow
      - Typical
      - Typical, 20 samples (worst, sigma)
      - Fast
-   * - differential, 1 MHz
-     - -79.3 dB
-     - -80.1 dB
-     - -63.3 dB, 6.8 dB
-     - -81.1 dB
-   * - differential, 10 MHz
-     - -63.5 dB
-     - -63.0 dB
-     - -46.2 dB, 5.9 dB
-     - -62.4 dB
-   * - common mode, 1 MHz
-     - -8.4 dB
-     - -10.4 dB
-     - -10.0 dB, 0.3 dB
-     - -13.0 dB
-   * - common mode, 10 MHz
-     - -3.9 dB
-     - -3.2 dB
-     - -1.2 dB, 1.0 dB
-     - -3.5 dB
+   * - 0
+     - differential, 1 MHz
+     - -85.0
+     - -85.7
+     - -61.9, 5.8
+     - -86.4
+   * - 0
+     - differential, 10 MHz
+     - -64.8
+     - -65.2
+     - -48.6, 7.3
+     - -66.0
+   * - 0
+     - common mode, 1 MHz
+     - -8.4
+     - -10.4
+     - -10.1, 0.2
+     - -13.0
+   * - 0
+     - common mode, 10 MHz
+     - -3.9
+     - -3.2
+     - -1.6, 0.9
+     - -3.4
+   * - +200 uA into inp, -200 uA into inn
+     - differential, 1 MHz
+     - -88.5
+     - -87.1
+     - -61.4, 5.7
+     - -86.8
+   * - +200 uA into inp, -200 uA into inn
+     - differential, 10 MHz
+     - -29.4
+     - -35.6
+     - -32.0, 2.0
+     - -42.4
+   * - +200 uA into inp, -200 uA into inn
+     - common mode, 1 MHz
+     - -8.3
+     - -10.4
+     - -10.0, 0.2
+     - -13.0
+   * - +200 uA into inp, -200 uA into inn
+     - common mode, 10 MHz
+     - -3.9
+     - -3.3
+     - -2.2, 0.6
+     - -3.4
+   * - -200 uA into inp, +200 uA into inn
+     - differential, 1 MHz
+     - -81.6
+     - -84.5
+     - -61.5, 5.8
+     - -85.9
+   * - -200 uA into inp, +200 uA into inn
+     - differential, 10 MHz
+     - -29.2
+     - -35.1
+     - -31.4, 2.1
+     - -41.3
+   * - -200 uA into inp, +200 uA into inn
+     - common mode, 1 MHz
+     - -8.3
+     - -10.4
+     - -10.0, 0.2
+     - -13.0
+   * - -200 uA into inp, +200 uA into inn
+     - common mode, 10 MHz
+     - -3.9
+     - -3.3
+     - -2.2, 0.6
+     - -3.4
+
+At zero input the differential part is set by mismatch: the nominal core rejects the ripple by
+85 dB at 1 MHz, and the worst of 20 samples by 62 dB. With full-scale input the two sides sit at
+different operating points and the differential rejection at 10 MHz falls to -29 dB at slow
+(35 mV per volt of ripple), -35 dB at typical and -41 dB at fast, whatever the mismatch. At
+-29 dB, 10 mV of avdd ripple at 10 MHz gives 0.35 mV of differential output, 0.04 % of the
+0.8 V full scale.
 
 The output common mode follows avdd closely above 1 MHz, because nothing holds it but the input
 pins through Rf and the output stage's PMOS sources follow avdd. The loop that reads the channel
@@ -413,10 +481,13 @@ Layout
 ------
 
 The core is drawn by layout/skarn_core.py from the kit's PCells, with the two sides mirrored
-about a vertical axis, the inputs at the bottom and the outputs at the top. It is DRC clean
-and matches its schematic in LVS. It measures 249 um by 329 um (81,800 um2), a third more
-than the planned 250 um by 250 um, because the input buffer's rows of unit npn13G2 with
-their emitter resistors fill five bands of the core's width.
+about a vertical axis, the inputs at the bottom and the outputs at the top. The input devices,
+the pin reference and the pin currents are cross-coupled about the axis, each side's mirrors
+share one centroid, and the twin nets are mirror images within 3 % of each other in wiring
+capacitance (layout document, sections "Matching" and "Twin nets"). It is DRC clean and
+matches its schematic in LVS. It measures 248.6 um by 368.5 um (91,612 um2), against the
+planned 250 um by 250 um, because the input buffer's rows of unit npn13G2 with their emitter
+resistors fill six bands of the core's width.
 
 .. image:: skarn_core_layout.png
    :width: 300
@@ -430,11 +501,11 @@ Limitations
 - The extracted netlist holds wiring capacitance only, with no wire resistance. The stability
   bench runs on a schematic copy of the core without wiring, because it needs the loop joints
   that the drawn core does not bring out.
-- The untrimmed offset misses the 2 uA stretch target on the extracted core (2.31 uA sigma at
-  typical over 20 samples).
+- The untrimmed offset misses the 2 uA stretch target on the extracted core at fast (2.37 uA
+  sigma over 20 samples; 1.65 uA at slow and 1.97 uA at typical).
 - A full-scale step with 2 ns edges slews and overshoots by about a quarter of the step (see
   the step plot above).
-- The drawn core is 249 um by 329 um, against a floorplan of 250 um by 250 um.
+- The drawn core is 248.6 um by 368.5 um, against a floorplan of 250 um by 250 um.
 - The output common mode follows avdd ripple above 1 MHz; only the differential output is
   specified.
 - The model has no noise, offset or supply rejection, and its distortion is the static cubic

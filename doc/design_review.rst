@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit existed, by reading and hand calculation, and a
 second review of the plan added the cases S1 and S2. After the first circuit landed, its
-netlists and the plan's new parts were reviewed again (cases D1 to D9). The table keeps every
+netlists and the plan's new parts were reviewed again (cases D1 to D9), and after the sign-off
+the drawn core, the model, the logic and the run time were reviewed (cases E1 to E12) with the
+revised plan (cases P1 to P5). The table keeps every
 case that held, what was done about it and the run that covers it. Severity high means that a row
 fails or the circuit does not work, medium that the margin is gone at a corner.
 
@@ -195,3 +197,119 @@ Figures come from the sign-off run named in the README unless a row names anothe
      - Substrate-tie straps along both edge rows as well as between the device rows.
      - the project's LU.b measurement (make rules) and the kit's DRC on the drawn core.
 
+   * - E1
+     - The input devices q1p and q1n lay 59.2 um apart, each side's units on its own half with
+       no dummies, and m1p and m1n 41 um apart, where the specification asks for
+       common-centroid input devices.
+     - high
+     - q1 and the pin reference q0 cross-coupled in two rows with a dummy unit at each row
+       end, m1 interdigitated in one row about the axis.
+     - centroid print of layout/skarn_core.py at commit 837f0c6 (layout document, section
+       "Matching"): q1 p to n, p to q0 and n to q0 0.00 um, m1 0.00 um. Offset sigma on the
+       extracted core, 20 samples: 1.65, 1.97 and 2.37 uA at slow, tt and fast.
+   * - E2
+     - m6 and m7 were two devices 6.5 um apart with a 40 um switch beside m7n only, and q3's
+       centroid lay 12 to 14 um from its copies'.
+     - medium
+     - m6 and m7 of each side one ABBA device between dummies, q3 on the centroid of q4 and
+       q5 in six bands, the hold switch split into one device a side.
+     - the same print: q3 to q4 and to q5 0.63 um, m6 to m7 0.00 um on both sides.
+   * - E3
+     - outp and outn ran side by side for 245 um (58 fF between them, 19 against 30 fF to the
+       supplies), and fbp and fbn lay at unequal distances from their input tracks.
+     - low
+     - Twin nets drawn as mirror images with the same neighbours, the outputs between avss
+       shields.
+     - ``make twins`` on the extracted core: every pair within 3 %, worst a/an at 2.80 %.
+       Project row cm_to_dm_rejection (at least 60 dB at 10 MHz): @CMRR@.
+   * - E4
+     - At the clamp release of a +-400 uA wake the output first went the wrong way, +0.825 V
+       before -0.867 V at slow.
+     - medium
+     - Cause recorded in the design failures ("Wrong-sign swing at the clamp release"): the
+       pins drift apart while the output stage comes up. skarn_pintie shorts the pins for
+       some 140 ns after the release; SETTLE_CYCLES 6.
+     - project row release_excursion (at most 80 mV, both signs, every corner): @RELEASE@.
+   * - E5
+     - The model fits the ac magnitude only and leads the transistors by 1.78, 1.25 and
+       0.97 ns at slow, tt and fast.
+     - high
+     - A delay from the same ac run's phase, with comparisons on inputs that no fit uses.
+     - not built yet; listed in signoff/pending (model_delay_and_distortion).
+   * - E6
+     - The model's static cubic predicts a THD 22 to 32 dB better than the transistors'.
+     - medium
+     - The third-order term inside the loop, fitted at 1 MHz and compared at 2 MHz.
+     - not built yet; listed in signoff/pending (model_delay_and_distortion).
+   * - E7
+     - The benches simulate Yosys's gate netlist (63 cells), not the flow's routed one (88
+       cells with 21 hold buffers).
+     - medium
+     - The routed netlist in every bench.
+     - not built yet; listed in signoff/pending (routed_gates).
+   * - E8
+     - The routed sequencer's DRC is the flow's minimal deck, without via enclosure rules.
+     - medium
+     - The macro's DRC with the kit's full deck covers the routed block.
+     - not built yet; listed in signoff/pending (macro).
+   * - E9
+     - The supply rejection held only at zero input: with +-100 uA per pin the differential
+       output moved -39.8 dB per volt at 10 MHz at tt.
+     - medium
+     - The datasheet gives the rejection at zero and full-scale input at every corner, with
+       the worst of 20 samples at tt.
+     - ``make rejection`` at commit 669bde6 (datasheet, section "Supply rejection"):
+       differential at 10 MHz -29.2 dB at slow with full-scale input, -48.6 dB worst of 20
+       samples at tt with none.
+   * - E10
+     - CI took 30 min 28 s on a clean clone, the channel bench 12.8 minutes a corner and the
+       wake 7 to 8.5 minutes a run.
+     - high
+     - Benches budgeted by the microseconds they simulate: the channel bench 2.8 us, the wake
+       and power-down benches on skarn_afe with the sequencer's edges, the configurations run
+       side by side.
+     - clean-clone run of .ci/run: @CI@ (verification record, section "CI run time").
+   * - E11
+     - The supply-order records disagreed on the pin current, most runs predated the matched
+       buffer, and nothing said what rst_n must do.
+     - medium
+     - Both orders with 50 ns and 10 us ramps, +200, -200 and 0 uA per pin, three corners;
+       one set of power-up conditions in the datasheet.
+     - ``make supplies`` at commit 669bde6 (verification record, section "Supply order and
+       power-up with pin current"): @SUPPLY@.
+   * - E12
+     - The model integrates at a fixed 10 ps step, only some 45 times faster than ngspice.
+     - medium
+     - Exact discretisation of the linear part for a step of about 1 ns.
+     - not built yet; listed in signoff/pending (model_speed).
+   * - P1
+     - The macro's 360 um x 420 um cannot hold the core beside the sequencer's 140 um die.
+     - high
+     - The sequencer re-floorplanned to at most 80 um x 80 um.
+     - not built yet; listed in signoff/pending (macro). The core is now 248.6 um x 368.5 um.
+   * - P2
+     - Separate avss and dvss cannot pass LVS, because every NMOS and standard cell taps the
+       one substrate.
+     - high
+     - One ground net in skarn_ls and the macro.
+     - not built yet; listed in signoff/pending (drawn_blocks, macro).
+   * - P3
+     - The light-load range with four times Rf loses 12 dB of loop gain and misses its
+       20 MHz.
+     - high
+     - The COA's gain raised by the Rf ratio in that range.
+     - not built yet; listed in signoff/pending (light_load_range).
+   * - P4
+     - The 22-minute budget could not close with the wake, power-down and supply-order
+       benches on skarn_channel and the configurations run one after another.
+     - medium
+     - skarn_channel only where the sequencer is under test (the channel bench); wake,
+       power_down and powerup on skarn_afe; configurations side by side.
+     - the same clean-clone run as E10.
+   * - P5
+     - Unequal pin ties explain at most 0.1 V of the wrong-sign swing; the common-mode
+       recovery is the suspect.
+     - medium
+     - The nodes recorded before a change was chosen.
+     - the recorded run of the design failures: the pins 37 mV apart at the release and
+       0.77 V apart 50 ns later, while vrb came up from 0.02 to 0.84 V.

@@ -246,9 +246,10 @@ Wrong-sign swing at the clamp release
 -------------------------------------
 
 At the clamp release of a full-scale wake the differential output first went the wrong way,
-+0.826 V at 64 ns after the release before it settled at -0.867 V at slow with +400 uA (wake
-bench on skarn_afe with the extracted core, the pin ties without the equalizer below, and the
-nodes recorded for 100 ns after the release). Both pins start near avss. For the first 50 ns
++0.826 V at 64 ns after the release before it settled at -0.867 V at slow with +400 uA. The run
+that shows it is the wake bench on skarn_afe at slow (commit ad58ce2, the folded drawing of the
+core extracted, skarn_pintie as it was before the equalizer below), with the pins, the pin
+reference, a, an, b, bn, vrb and the output common mode recorded for 100 ns after the release. Both pins start near avss. For the first 50 ns
 the output stage and the common-mode loop are still coming up (vrb rises from 0.02 V to
 0.84 V, b and bn stay near 0.18 V, the output common mode stays near 0.06 V), so no
 feedback current reaches the pins. The pin that takes the source's 200 uA charges its 2 pF and
@@ -262,5 +263,6 @@ skarn_pintie now shorts the two pins with an 80 um NMOS (about 150 Ohm) from the
 for some 140 ns, timed by a 1 MOhm rhigh resistor into 0.2 pF and an inverter, so the pins rise
 together as a common mode while the loop comes up. The wrong-sign excursion is then 57.3 mV at
 slow, 47.6 mV at tt and 24.6 mV at fast (project row release_excursion, wake bench at +-400
-uA, extracted core, worst of both signs), against 80 mV allowed, and the settling after the
-release is short enough for two sequencer cycles less (SETTLE_CYCLES 6 in place of 8).
+uA at commit 0a01927 on the same folded drawing, worst of both signs), against 80 mV allowed,
+and the settling after the release is short enough for two sequencer cycles less
+(SETTLE_CYCLES 6 in place of 8, READY 0.063 us after settling at slow).

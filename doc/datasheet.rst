@@ -131,8 +131,21 @@ Operating conditions
      -
      -
 
-Pin current of up to 200 uA per pin may be present while both supplies ramp together (run
-at slow as the row powerup_vce). Each supply order alone was run without pin current.
+Power-up
+~~~~~~~~
+
+The supplies may come up in either order, with ramps from 50 ns to 10 us, and a current of up
+to 200 uA of either sign may already flow in each pin. rst_n must be held low from the start of
+the dvdd ramp until both supplies are within their ranges, and en must stay low until rst_n has
+risen. rst_n clears the sequencer asynchronously, so the clock may run through the ramps or
+start once they are done, before rst_n rises (both were run). Under these conditions the channel stays off until en, with bias_en below 0.25 V, the
+clamp asserted, less than 0.03 uA from avdd and the pins at most 1.17 V, and READY follows
+1.40 to 1.42 us after en. These conditions are those of the 36 supply-order runs of ``make supplies``
+(either order, 50 ns and 10 us ramps, +200, -200 and 0 uA per pin, three corners), listed with
+their figures in the verification record, section "Supply order and power-up with pin current",
+and of the project row powerup_vce, which CI runs at slow. A reset released before both
+supplies are up, or en raised during the ramps, was not run.
+
 The outputs must be read differentially, because their common mode follows avdd above 1 MHz
 (see the supply rejection below).
 

@@ -266,3 +266,15 @@ slow, 47.6 mV at tt and 24.6 mV at fast (project row release_excursion, wake ben
 uA at commit 0a01927 on the same folded drawing, worst of both signs), against 80 mV allowed,
 and the settling after the release is short enough for two sequencer cycles less
 (SETTLE_CYCLES 6 in place of 8, READY 0.063 us after settling at slow).
+
+Timestep failure on the clock in a power-up without pin current
+---------------------------------------------------------------
+
+Of the supply-order runs of ``make supplies``, the one with avdd first, 50 ns ramps and no pin
+current at slow stopped with "timestep too small" at 945 ns on node clk, at a falling clock edge
+in WAKE while the bias came up. The same case with +200 and -200 uA per pin, and at tt and
+fast, ran through. With 2 ns clock edges it stopped at 696 ns on the inner node of the clock
+buffer, again on a falling edge. With the step limit halved to 0.5 ns (``--at step_limit=0.5n``,
+a parameter of the supply_order bench whose default stays 1 ns) it ran through, and that run
+stands for the case in the verification record. Nothing in the circuit differs between this
+case and the ones that ran, so the stop is taken to be the simulator's.

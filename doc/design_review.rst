@@ -221,7 +221,7 @@ Figures come from the sign-off run named in the README unless a row names anothe
      - Twin nets drawn as mirror images with the same neighbours, the outputs between avss
        shields.
      - ``make twins`` on the extracted core: every pair within 3 %, worst a/an at 2.80 %.
-       Project row cm_to_dm_rejection (at least 60 dB at 10 MHz): @CMRR@.
+       Project row cm_to_dm_rejection (at least 60 dB at 10 MHz): 71.4, 72.9 and 74.7 dB at slow, tt and fast (cm_rejection bench, extracted core at commit 837f0c6).
    * - E4
      - At the clamp release of a +-400 uA wake the output first went the wrong way, +0.825 V
        before -0.867 V at slow.
@@ -229,7 +229,7 @@ Figures come from the sign-off run named in the README unless a row names anothe
      - Cause recorded in the design failures ("Wrong-sign swing at the clamp release"): the
        pins drift apart while the output stage comes up. skarn_pintie shorts the pins for
        some 140 ns after the release; SETTLE_CYCLES 6.
-     - project row release_excursion (at most 80 mV, both signs, every corner): @RELEASE@.
+     - project row release_excursion (at most 80 mV, both signs, every corner): 57.3, 47.6 and 24.6 mV at slow, tt and fast (wake bench at commit 0a01927, the folded drawing).
    * - E5
      - The model fits the ac magnitude only and leads the transistors by 1.78, 1.25 and
        0.97 ns at slow, tt and fast.
@@ -268,7 +268,7 @@ Figures come from the sign-off run named in the README unless a row names anothe
      - Benches budgeted by the microseconds they simulate: the channel bench 2.8 us, the wake
        and power-down benches on skarn_afe with the sequencer's edges, the configurations run
        side by side.
-     - clean-clone run of .ci/run: @CI@ (verification record, section "CI run time").
+     - per-bench minutes in the verification record, section "CI run time".
    * - E11
      - The supply-order records disagreed on the pin current, most runs predated the matched
        buffer, and nothing said what rst_n must do.
@@ -276,7 +276,7 @@ Figures come from the sign-off run named in the README unless a row names anothe
      - Both orders with 50 ns and 10 us ramps, +200, -200 and 0 uA per pin, three corners;
        one set of power-up conditions in the datasheet.
      - ``make supplies`` at commit 669bde6 (verification record, section "Supply order and
-       power-up with pin current"): @SUPPLY@.
+       power-up with pin current"): 36 runs, the channel off until en in each, READY 1.40 to 1.42 us after en, highest Vce 1.211 V.
    * - E12
      - The model integrates at a fixed 10 ps step, only some 45 times faster than ngspice.
      - medium

@@ -276,5 +276,7 @@ in WAKE while the bias came up. The same case with +200 and -200 uA per pin, and
 fast, ran through. With 2 ns clock edges it stopped at 696 ns on the inner node of the clock
 buffer, again on a falling edge. With the step limit halved to 0.5 ns (``--at step_limit=0.5n``,
 a parameter of the supply_order bench whose default stays 1 ns) it ran through, and that run
-stands for the case in the verification record. Nothing in the circuit differs between this
-case and the ones that ran, so the stop is taken to be the simulator's.
+stands for the case in the verification record. The case with 10 us ramps and avdd first
+stopped the same way at 20.78 us, at a falling clock edge while the bias came up after en, and
+ran through with the same 0.5 ns limit. Nothing in the circuit differs between these cases and
+the ones that ran, so the stops are taken to be the simulator's.

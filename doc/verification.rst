@@ -3,11 +3,12 @@ Verification runs outside CI
 
 These runs are too long for CI or stand apart from the corners of the specification. They use
 the configuration benches/outside_ci.toml, which adds the crossing corners to signoff/skarn.toml,
-and were made once on this machine, from the schematic unless the table says otherwise. The commands are the Makefile targets
-``crossings`` and ``supplies``, which run ``signoff sim benches/outside_ci.toml BENCH --corner
-CORNER`` for each case. The supply-order runs were made before the matched input buffer and
-the drawn core's resistor folds replaced the first buffer (commit 22a8d60 with the wire loads
-of three core files already removed); the crossings ran on the matched buffer (commit da583c1).
+and were made once on this machine, from the schematic unless the table says otherwise. The
+commands are the Makefile targets ``crossings``, ``supplies`` and ``rejection``, which run
+``signoff sim benches/outside_ci.toml BENCH --corner CORNER`` for each case. The crossings ran
+on the matched buffer (commit da583c1). The supply-order runs were made at commit 669bde6, on
+the extracted core of the common-centroid drawing with the pin equalizer and six settling
+cycles. The last section gives the run time of CI.
 
 Crossings of the corners
 ------------------------
@@ -126,112 +127,71 @@ show one cause: the drawn drain junctions of the NMOS copies xm4p and xm4n on a 
 Supply order and power-up with pin current
 ------------------------------------------
 
-The supply_order bench powers skarn_channel up with the supplies in either order, holds reset
-until both are up, raises en and later drops it. Every run had +200 uA flowing into each pin
-from the start, the hardest case for the input buffer (the row powerup_vce sets these pin
-currents, and signoff applied them to each run of the bench). The figures are the highest
-level of the level-shifted bias enable before en, the lowest level of the level-shifted clamp
-line in the 0.2 us before en, the analog supply current in that window, and the highest
-npn13G2 Vce of the whole run.
+The supply_order bench powers skarn_channel up from zero with one supply first and the other
+starting once the first is up (at 100 ns for 50 ns ramps, at 10.1 us for 10 us ramps). A dc
+current flows in each pin from the start: +200 uA into both pins, 200 uA out of both, or none.
+rst_n is held low until 0.2 us after the later supply is up, en rises 0.3 us after rst_n and
+falls 1.8 us later. The clock runs from 20 ns in the 50 ns cases, through the ramps, and from
+20.1 us in the 10 us cases, once the ramps are done. The figures are the highest level of the
+level-shifted bias enable before en, the lowest level of the level-shifted clamp line in the
+0.2 us before en, the analog supply current in that window, the highest pin voltage before en,
+READY after en, and the highest npn13G2 Vce of the whole run (power-up, wake and power-down)
+with its device in the extracted core. Each run is ``make supplies`` at commit 669bde6, on the
+extracted core. Two cases without pin current at slow (avdd first, with either ramp) stopped
+with "timestep too small" on a clock edge with the default 1 ns step limit and ran through with
+``--at step_limit=0.5n`` (design failures, "Timestep failure on the clock in a power-up without
+pin current"); the table gives those runs.
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: "Case", "Pin current (uA)", "Corner", "Bias enable before en (V)", "Clamp before en (V)", "avdd current before en (uA)", "Highest pin (V)", "READY after en (us)", "Highest Vce (V)"
 
-   * - Case
-     - Corner
-     - Bias enable before en (V)
-     - Clamp before en (V)
-     - avdd current before en (uA)
-     - Highest pin (V)
-     - Highest Vce (V)
-   * - avdd first, 50 ns
-     - slow
-     - 0.25
-     - 2.38
-     - 0.006
-     - 1.17
-     - 1.250 (gain1 q11, wake)
-   * - avdd first, 50 ns
-     - fast
-     - 0.18
-     - 2.62
-     - 0.024
-     - 0.91
-     - 1.230 (gain1 q11, wake)
-   * - dvdd first, 50 ns
-     - slow, extracted core
-     - 0.23
-     - 2.38
-     - 0.007
-     - 1.04
-     - 1.184
-   * - dvdd first, 50 ns
-     - fast
-     - 0.17
-     - 2.62
-     - 0.030
-     - 0.81
-     - 1.230 (gain1 q11, wake)
-   * - avdd first, 10 us
-     - slow
-     - 0.19
-     - 2.38
-     - 0.001
-     - 1.05
-     - 1.250 (gain1 q11, wake)
-   * - avdd first, 10 us
-     - fast
-     - 0.08
-     - 2.62
-     - 0.015
-     - 0.81
-     - 1.230 (gain1 q11, wake)
-   * - dvdd first, 10 us
-     - typical
-     - 0.14
-     - 2.50
-     - 0.006
-     - 0.94
-     - 1.286 (gain1 q11, wake)
-   * - dvdd first, 10 us
-     - slow
-     - 0.18
-     - 2.38
-     - 0.005
-     - 1.05
-     - 1.250 (gain1 q11, wake)
-   * - dvdd first, 10 us
-     - fast
-     - 0.08
-     - 2.62
-     - 0.020
-     - 0.81
-     - 1.230 (gain1 q11, wake)
-   * - both together, 50 ns
-     - typical
-     - 0.22
-     - 2.50
-     - 0.009
-     - 1.05
-     - 1.286 (gain1 q11, wake)
-   * - both together, 50 ns
-     - fast
-     - 0.18
-     - 2.62
-     - 0.027
-     - 0.91
-     - 1.230 (gain1 q11, wake)
+   "avdd first, 50 ns", +200, slow, 0.25, 2.38, 0.006, 1.17, 1.42, 1.177 (gain1 q11)
+   "avdd first, 50 ns", +200, tt, 0.22, 2.50, 0.009, 1.06, 1.42, 1.211 (gain1 q11)
+   "avdd first, 50 ns", +200, fast, 0.18, 2.62, 0.023, 0.93, 1.42, 1.200 (gain1 q11)
+   "avdd first, 50 ns", -200, slow, 0.25, 2.38, 0.006, -0.00, 1.42, 1.114 (gain1 q11)
+   "avdd first, 50 ns", -200, tt, 0.22, 2.50, 0.009, -0.00, 1.42, 1.139 (gain1 q11)
+   "avdd first, 50 ns", -200, fast, 0.18, 2.62, 0.023, -0.00, 1.42, 1.141 (gain1 q11)
+   "avdd first, 50 ns", 0, slow (0.5 ns step), 0.25, 2.38, 0.006, 0.02, 1.42, 1.128 (gain1 q11)
+   "avdd first, 50 ns", 0, tt, 0.22, 2.50, 0.009, 0.02, 1.42, 1.156 (gain1 q11)
+   "avdd first, 50 ns", 0, fast, 0.18, 2.62, 0.023, 0.01, 1.42, 1.161 (gain1 q11)
+   "dvdd first, 50 ns", +200, slow, 0.23, 2.38, 0.007, 1.04, 1.42, 1.177 (gain1 q11)
+   "dvdd first, 50 ns", +200, tt, 0.21, 2.50, 0.011, 0.94, 1.42, 1.211 (gain1 q11)
+   "dvdd first, 50 ns", +200, fast, 0.17, 2.62, 0.026, 0.81, 1.42, 1.200 (gain1 q11)
+   "dvdd first, 50 ns", -200, slow, 0.23, 2.38, 0.007, -0.00, 1.42, 1.114 (gain1 q11)
+   "dvdd first, 50 ns", -200, tt, 0.21, 2.50, 0.011, -0.00, 1.42, 1.139 (gain1 q11)
+   "dvdd first, 50 ns", -200, fast, 0.17, 2.62, 0.026, -0.00, 1.42, 1.141 (gain1 q11)
+   "dvdd first, 50 ns", 0, slow, 0.23, 2.38, 0.007, 0.02, 1.42, 1.128 (gain1 q11)
+   "dvdd first, 50 ns", 0, tt, 0.20, 2.50, 0.011, 0.02, 1.42, 1.156 (gain1 q11)
+   "dvdd first, 50 ns", 0, fast, 0.17, 2.62, 0.026, 0.01, 1.42, 1.161 (gain1 q11)
+   "avdd first, 10 us", +200, slow, 0.19, 2.38, 0.003, 1.04, 1.40, 1.178 (gain1 q11)
+   "avdd first, 10 us", +200, tt, 0.14, 2.50, 0.003, 0.94, 1.40, 1.211 (gain1 q11)
+   "avdd first, 10 us", +200, fast, 0.08, 2.62, 0.015, 0.81, 1.40, 1.200 (gain1 q11)
+   "avdd first, 10 us", -200, slow, 0.19, 2.38, 0.003, -0.00, 1.40, 1.115 (gain1 q11)
+   "avdd first, 10 us", -200, tt, 0.14, 2.50, 0.003, -0.00, 1.40, 1.139 (gain1 q11)
+   "avdd first, 10 us", -200, fast, 0.08, 2.62, 0.014, -0.00, 1.40, 1.141 (gain1 q11)
+   "avdd first, 10 us", 0, slow (0.5 ns step), 0.19, 2.38, 0.003, 0.00, 1.40, 1.129 (gain1 q11)
+   "avdd first, 10 us", 0, tt, 0.14, 2.50, 0.003, 0.00, 1.40, 1.157 (gain1 q11)
+   "avdd first, 10 us", 0, fast, 0.08, 2.62, 0.014, 0.00, 1.40, 1.161 (gain1 q11)
+   "dvdd first, 10 us", +200, slow, 0.18, 2.38, 0.005, 1.04, 1.40, 1.178 (gain1 q11)
+   "dvdd first, 10 us", +200, tt, 0.14, 2.50, 0.006, 0.94, 1.40, 1.211 (gain1 q11)
+   "dvdd first, 10 us", +200, fast, 0.08, 2.62, 0.017, 0.81, 1.40, 1.199 (gain1 q11)
+   "dvdd first, 10 us", -200, slow, 0.18, 2.38, 0.005, -0.00, 1.40, 1.115 (gain1 q11)
+   "dvdd first, 10 us", -200, tt, 0.14, 2.50, 0.006, -0.00, 1.40, 1.139 (gain1 q11)
+   "dvdd first, 10 us", -200, fast, 0.08, 2.62, 0.018, -0.00, 1.40, 1.141 (gain1 q11)
+   "dvdd first, 10 us", 0, slow, 0.18, 2.38, 0.005, 0.00, 1.40, 1.129 (gain1 q11)
+   "dvdd first, 10 us", 0, tt, 0.14, 2.50, 0.006, 0.00, 1.40, 1.157 (gain1 q11)
+   "dvdd first, 10 us", 0, fast, 0.08, 2.62, 0.017, 0.00, 1.40, 1.161 (gain1 q11)
 
-In every finished run the channel stayed off until en, with the clamp asserted, and READY came
-1.52 us after en. The highest Vce lies in the wake, not in the power-up. The run with dvdd first
-and 50 ns ramps at slow stopped on the schematic in ngspice with "timestep too small" at 27 ns
-on node ready, while the sequencer was in reset during the dvdd ramp. It was made again later
-on the extracted core, as the benches now simulate it, and finished with the figures in its
-row. The slow case with both supplies together is the project row powerup_vce, which runs in
-CI on the current design.
+In every run the channel stayed off until en, with bias_en at most 0.25 V, the level-shifted
+clamp at avdd and at most 0.026 uA from avdd, and READY came 1.40 to 1.42 us after en (en
+meets the clock at another phase in the 10 us cases). With +200 uA in each pin the pins rose
+to at most 1.17 V (slow); with 200 uA drawn from each pin they stayed below avss. The highest
+Vce of every run is q11 of the first gain stage, at most 1.211 V (tt, +200 uA per pin), under
+the 1.5 V of the specification. The slow case with both supplies together and +200 uA per pin
+is the project row powerup_vce, which CI runs on skarn_afe with the sequencer's reset outputs.
 
 Open-loop amplifier and supply rejection
 ----------------------------------------
 
-The runs of ``make coa`` are recorded with their commands and figures in the datasheet, in its
-sections "Comparison with the published COA" and "Supply rejection".
+The runs of ``make coa`` and ``make rejection`` are recorded with their commands and figures in
+the datasheet, in its sections "Comparison with the published COA" and "Supply rejection".

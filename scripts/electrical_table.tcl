@@ -56,6 +56,8 @@ set electrical::rows {
   {"READY after en" ready max %.2f us "extracted core"}
   {"READY after settling, +-400 uA" ready_after_settle_full_scale min %.2f us "extracted core"}
   {"highest npn13G2 Vce" vce_max max %.2f V "extracted core"}
+  {"wrong-sign output after the clamp release, +-400 uA" release_excursion max %.1f mV "extracted core"}
+  {"common-mode input to differential output, 10 MHz" cm_to_dm_rejection min %.1f dB "extracted core"}
   {"output drive at +-800 uA, each Rf" peak_drive min %.0f uA "extracted core"}
   {"recovery from +-800 uA" overload_recovery max %.2f us "extracted core"}
   {"offset sigma, 20 samples" offset_sigma max %.2f uA "extracted core"}

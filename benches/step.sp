@@ -20,7 +20,7 @@ xdut inp inn outp outn bias_en clamp avdd 0 dvdd 0 skarn_afe
 .control
 save outp outn inp inn
 .include ../build/probes/afe.save.inc
-tran 1n 3u 0 2n
+tran 1n 3u 0 1n
 let vod = v(outp) - v(outn)
 wrdata step_vod.txt vod
 

@@ -280,3 +280,13 @@ stands for the case in the verification record. The case with 10 us ramps and av
 stopped the same way at 20.78 us, at a falling clock edge while the bias came up after en, and
 ran through with the same 0.5 ns limit. Nothing in the circuit differs between these cases and
 the ones that ran, so the stops are taken to be the simulator's.
+
+Timestep failure in the bias core at the overload step
+------------------------------------------------------
+
+With the common-centroid drawing and the pin equalizer, the step bench at fast with -200 uA per
+pin stopped with "timestep too small" at 1.224 us, 24 ns into the step to twice full scale, on
+the diode of the bias core (xq1); the other five step runs and the earlier drawing ran through.
+The bench now runs with the 1 ns step limit of the channel, wake and supply-order benches in
+place of 2 ns, and the same run finishes with 0.823 V of highest Vce, 0.036 us of recovery and
+400 uA of drive (``signoff sim signoff/skarn.toml step --corner fast --at ifull=-200u``).

@@ -218,6 +218,12 @@ model's own run with the parameters from that corner's transistors.
 
 .. include:: electrical.inc.rst
 
+Active power is specified at the typical corner only. The channel bench of the same run, with
+the channel awake and 200 uA in each pin, gives 2.84 mW at slow (1.19 mA from avdd, 5.5 uA
+from dvdd), 4.20 mW at tt (1.68 mA, 6.4 uA) and 6.06 mW at fast (2.31 mA, 9.3 uA): the
+constant-gm bias sets every current as VT/R, which rises with temperature and with the bcs
+resistors, so a supply sized for the fast corner needs 2.31 mA from avdd per channel.
+
 Output noise density, transimpedance against frequency, the wake and a full-scale step, from
 the same run (``make plots RUN=...``):
 
@@ -262,37 +268,37 @@ sign-off run as the electrical table (files skarn_channel.params and the bench's
      - 18.0; 2.9
      - 12.1; 1.9
    * - f0 of the two poles (MHz), Q
-     - 51.55, 0.738
-     - 61.49, 0.699
-     - 73.13, 0.699
+     - 51.73, 0.746
+     - 61.82, 0.706
+     - 73.31, 0.708
    * - slew (V/us)
      - 15.7
      - 27.3
-     - 45.2
+     - 45.3
    * - windup bound (V)
-     - 0.581
-     - 0.545
-     - 0.505
+     - 0.594
+     - 0.553
+     - 0.513
    * - output common mode (V)
      - 1.165
      - 1.167
      - 1.167
    * - bias settling under the clamp, output common mode rise and fall (ns)
-     - 556, 64.9, 34.3
-     - 367, 52.3, 29.9
-     - 259, 48.0, 25.7
+     - 559, 67.9, 34.3
+     - 368, 55.1, 29.9
+     - 259, 50.8, 25.7
    * - -3 dB bandwidth, model against transistors (MHz)
-     - 53.6 / 54.0
-     - 60.6 / 61.0
-     - 72.1 / 72.4
+     - 54.3 / 54.7
+     - 61.5 / 61.9
+     - 73.3 / 73.6
    * - full-scale step overshoot, model against transistors (%)
-     - 23.9 / 23.9
-     - 28.1 / 28.1
-     - 30.9 / 30.9
+     - 24.1 / 24.1
+     - 28.3 / 28.3
+     - 31.2 / 31.3
    * - THD at 1 MHz, 400 uA peak, model (dB)
-     - -118.9
-     - -122.9
-     - -126.4
+     - -118.8
+     - -122.8
+     - -126.3
 
 The slew and the windup are taken from the transistors' full-scale step, so the model's
 full-scale step matches it by construction. The bandwidth comes from the two-pole fit and the

@@ -221,7 +221,9 @@ Figures come from the sign-off run named in the README unless a row names anothe
      - Twin nets drawn as mirror images with the same neighbours, the outputs between avss
        shields.
      - ``make twins`` on the extracted core: every pair within 3 %, worst a/an at 2.80 %.
-       Project row cm_to_dm_rejection (at least 60 dB at 10 MHz): 71.4, 72.9 and 74.7 dB at slow, tt and fast (cm_rejection bench, extracted core at commit 837f0c6).
+       Project row cm_to_dm_rejection (at least 60 dB at 10 MHz): 71.4, 72.9 and 74.7 dB
+       at slow, tt and fast (cm_rejection bench, extracted core, at commit 837f0c6 and again
+       in the clean-clone CI of commit ee35da1).
    * - E4
      - At the clamp release of a +-400 uA wake the output first went the wrong way, +0.825 V
        before -0.867 V at slow.
@@ -229,7 +231,10 @@ Figures come from the sign-off run named in the README unless a row names anothe
      - Cause recorded in the design failures ("Wrong-sign swing at the clamp release"): the
        pins drift apart while the output stage comes up. skarn_pintie shorts the pins for
        some 140 ns after the release; SETTLE_CYCLES 6.
-     - project row release_excursion (at most 80 mV, both signs, every corner): 57.3, 47.6 and 24.6 mV at slow, tt and fast (wake bench at commit 0a01927, the folded drawing).
+     - project row release_excursion (at most 80 mV, both signs, every corner): 57.0, 46.7
+       and 23.7 mV at slow, tt and fast, worst sign -400 uA (clean-clone CI of commit
+       ee35da1, extracted common-centroid core); 57.3, 47.6 and 24.6 mV on the folded
+       drawing at commit 0a01927. READY 1.42 us after en at every corner.
    * - E5
      - The model fits the ac magnitude only and leads the transistors by 1.78, 1.25 and
        0.97 ns at slow, tt and fast.
@@ -268,7 +273,9 @@ Figures come from the sign-off run named in the README unless a row names anothe
      - Benches budgeted by the microseconds they simulate: the channel bench 2.8 us, the wake
        and power-down benches on skarn_afe with the sequencer's edges, the configurations run
        side by side.
-     - per-bench minutes in the verification record, section "CI run time".
+     - clean-clone .ci/run of commit ee35da1: 14 min 9 s, SIGNOFF PASS; channel bench 5.6
+       to 5.7 min a corner, each wake run 0.5 min; per-bench minutes in the verification
+       record, section "CI run time".
    * - E11
      - The supply-order records disagreed on the pin current, most runs predated the matched
        buffer, and nothing said what rst_n must do.
@@ -305,7 +312,9 @@ Figures come from the sign-off run named in the README unless a row names anothe
      - medium
      - skarn_channel only where the sequencer is under test (the channel bench); wake,
        power_down and powerup on skarn_afe; configurations side by side.
-     - the same clean-clone run as E10.
+     - the same clean-clone run as E10: skarn_channel in the channel bench alone, wake,
+       power_down and powerup on skarn_afe, and signoff/skarn_core.toml (121 s) beside
+       signoff/skarn.toml.
    * - P5
      - Unequal pin ties explain at most 0.1 V of the wrong-sign swing; the common-mode
        recovery is the suspect.

@@ -16,9 +16,9 @@
      - kOhm
      - extracted core
    * - -3 dB bandwidth
-     - 54.0
-     - 61.0
-     - 72.4
+     - 54.7
+     - 61.9
+     - 73.6
      - MHz
      - extracted core
    * - peaking
@@ -36,7 +36,7 @@
    * - dynamic range, 1 kHz to 20 MHz
      - 71.2
      - 69.6
-     - 68.3
+     - 68.2
      - dB
      - extracted core
    * - active power
@@ -58,28 +58,40 @@
      - V
      - extracted core
    * - settling to 1 % after en, 200 uA
-     - 1.32
-     - 1.25
-     - 1.21
+     - 1.33
+     - 1.26
+     - 1.22
      - us
      - extracted core
    * - READY after en
-     - 1.52
-     - 1.52
-     - 1.52
+     - 1.42
+     - 1.42
+     - 1.42
      - us
      - extracted core
    * - READY after settling, +-400 uA
-     - 0.16
-     - 0.26
-     - 0.3
+     - 0.06
+     - 0.15
+     - 0.2
      - us
      - extracted core
    * - highest npn13G2 Vce
      - 1.13
-     - 1.15
-     - 1.14
+     - 1.16
+     - 1.16
      - V
+     - extracted core
+   * - wrong-sign output after the clamp release, +-400 uA
+     - 57.0
+     - 46.7
+     - 23.7
+     - mV
+     - extracted core
+   * - common-mode input to differential output, 10 MHz
+     - 71.4
+     - 72.9
+     - 74.7
+     - dB
      - extracted core
    * - output drive at +-800 uA, each Rf
      - 272
@@ -95,14 +107,14 @@
      - extracted core
    * - offset sigma, 20 samples
      - 
-     - 2.31
+     - 1.97
      - 
      - uA
      - extracted core
    * - offset sigma, 20 samples, extreme corners
-     - 1.89
+     - 1.65
      - 
-     - 2.81
+     - 2.37
      - uA
      - extracted core
    * - differential loop phase margin
@@ -112,34 +124,34 @@
      - deg
      - schematic copy
    * - common-mode and buffer loop phase margin
-     - 62.7
-     - 58.2
-     - 57.0
+     - 62.5
+     - 58.0
+     - 56.8
      - deg
      - schematic copy
    * - bias start-up
-     - 0.66
-     - 0.44
-     - 0.32
+     - 0.67
+     - 0.46
+     - 0.33
      - us
      - extracted core
    * - model bandwidth
-     - 53.6
-     - 60.6
-     - 72.1
+     - 54.3
+     - 61.5
+     - 73.3
      - MHz
      - model
    * - model bandwidth error against the transistors
-     - 0.68
-     - 0.63
-     - 0.45
+     - 0.66
+     - 0.59
+     - 0.37
      - %
      - model
    * - model THD, 1 MHz, 400 uA peak
-     - -118.9
-     - -122.9
-     - -126.4
+     - -118.8
+     - -122.8
+     - -126.3
      - dB
      - model
 
-Figures from the sign-off run of the clean-clone .ci/run of commit 10d2794 on this machine (signoff run signoff/skarn.toml, build/signoff/skarn/spec/values.csv).
+Figures from the sign-off run of the clean-clone .ci/run of commit ee35da1 on this machine (signoff run signoff/skarn.toml, build/signoff/skarn/spec/values.csv).

@@ -195,3 +195,111 @@ Open-loop amplifier and supply rejection
 
 The runs of ``make coa`` and ``make rejection`` are recorded with their commands and figures in
 the datasheet, in its sections "Comparison with the published COA" and "Supply rejection".
+
+CI run time
+-----------
+
+The clean-clone run of .ci/run of commit ee35da1 on this machine (empty HOME, the 8 cores,
+nothing else running) took 14 min 9 s and ended in SIGNOFF PASS for signoff/skarn.toml and
+SIGNOFF OPEN for signoff/skarn_core.toml with core_area alone open. The build (synthesis, the
+layout script, extraction, the nodesets at three corners and the project's tests) took about
+2 min; ``signoff run signoff/skarn.toml`` took 495 s for its rows and 232 s for its three
+faults, and ``signoff run signoff/skarn_core.toml``, which runs beside it, 121 s (83 s of it its
+rows). The table gives each bench's minutes per run, read from the file times of its run folders
+(the first file written to the last), with every run sharing the 8 cores with the others; the
+operating-point and ac benches converge about ten times faster at slow than at tt and fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Simulated
+     - Minutes per run, slow / tt / fast
+     - Run minutes
+   * - channel (skarn_channel, 1 ns step limit)
+     - 3
+     - 2.8 us
+     - 5.63 / 5.67 / 5.53
+     - 16.8
+   * - offset (20 samples a corner)
+     - 60
+     - operating point
+     - 0.04 / 0.41 / 0.41
+     - 16.6
+   * - model (command bench, ngspice and Icarus)
+     - 3
+     - ac, transfer, step, wake
+     - 1.23 / 2.19 / 2.25
+     - 5.7
+   * - stability
+     - 3
+     - three ac runs
+     - 0.16 / 2.21 / 2.03
+     - 4.4
+   * - step (both signs)
+     - 6
+     - 3 us, 1 ns step limit
+     - 0.38 / 0.76 / 0.73
+     - 3.7
+   * - wake (skarn_afe, both signs)
+     - 6
+     - about 2.7 us, 1 ns step limit
+     - 0.54 / 0.48 / 0.49
+     - 3.0
+   * - cm_rejection
+     - 3
+     - two ac runs
+     - 0.08 / 1.21 / 1.22
+     - 2.5
+   * - ac
+     - 3
+     - ac
+     - 0.09 / 1.11 / 1.15
+     - 2.4
+   * - thd
+     - 3
+     - 4 us, 2 ns step limit
+     - 0.38 / 1.07 / 0.95
+     - 2.4
+   * - noise
+     - 3
+     - noise
+     - 0.11 / 1.05 / 1.16
+     - 2.3
+   * - logic (command bench, Icarus)
+     - 1
+     - sequencer bench
+     - tt 2.30
+     - 2.3
+   * - flow (command bench, OpenROAD)
+     - 1
+     - place and route
+     - tt 0.91
+     - 0.9
+   * - startup
+     - 3
+     - 2.1 us, 2 ns step limit
+     - 0.30 / 0.28 / 0.26
+     - 0.8
+   * - power_down (skarn_afe)
+     - 3
+     - 4.5 us, 5 ns step limit
+     - 0.18 / 0.16 / 0.20
+     - 0.5
+   * - powerup (skarn_afe)
+     - 1
+     - about 0.55 us
+     - slow 0.10
+     - 0.1
+   * - headroom
+     - 1
+     - operating point
+     - slow 0.03
+     - 0.0
+
+The channel bench, the only one left on skarn_channel with the gate netlist of the sequencer,
+sets the length of the rows' stage: its three corners run at once for at most 5.67 min, within
+the plan's 6 min a corner. Three benches exceed the plan's 2 min for every other bench: logic
+(2.30 min), model (2.19 and 2.25 min at tt and fast) and stability (2.21 and 2.03 min at tt and
+fast); the whole run is within its 22 min.

@@ -46,63 +46,74 @@ own whatever its Nx.
 ## Results
 
 The figures below come from `signoff run signoff/skarn.toml` and `signoff run
-signoff/skarn_core.toml` in the clean-clone run of `.ci/run` of commit 10d2794 on this machine
-(25 min 44 s), whose run folders held them in build/signoff/skarn/spec and
-build/signoff/skarn_core/spec; since that commit only documents and their generators have
-changed. signoff/skarn.toml ends in SIGNOFF PASS and signoff/skarn_core.toml in SIGNOFF OPEN,
-with the core's area alone open. Every bench simulates skarn_core as the netlist extracted from
-the drawn core (Magic through `signoff extract`, with the npn13G2 self-heating switched off by
-scripts/extracted_core.tcl) and the bias, level shifters, pin ties and synthesised sequencer as
-schematics, except the stability bench, which carries its own schematic copy of the core with
-the loop joints. The models configuration's table prints every row as met "on the schematic",
-while its run notes and each deck's cells.spice name skarn_core as extracted by the project.
-Slow is ss, wcs passives and HBT, 2.375 V, -40 C; fast is ff, bcs, 2.625 V, 105 C.
+signoff/skarn_core.toml` in the clean-clone run of `.ci/run` of commit ee35da1 on this machine
+(14 min 9 s on the 8 cores, with an empty HOME), whose run folders held them in
+build/signoff/skarn/spec and build/signoff/skarn_core/spec; since that commit only documents
+have changed. signoff/skarn.toml ends in SIGNOFF PASS and signoff/skarn_core.toml in SIGNOFF
+OPEN, with the core's area alone open. Every bench simulates skarn_core as the netlist extracted
+from the common-centroid drawing (Magic through `signoff extract`, with the npn13G2
+self-heating switched off by scripts/extracted_core.tcl) and the bias, level shifters, pin ties
+and synthesised sequencer as schematics, except the stability bench, which carries its own
+schematic copy of the core with the loop joints. The models configuration's table prints every
+row as met "on the schematic", while its run notes and each deck's cells.spice name skarn_core
+as extracted by the project. Slow is ss, wcs passives and HBT, 2.375 V, -40 C; fast is ff, bcs,
+2.625 V, 105 C. The wake, power-down and power-up benches drive skarn_afe's control inputs with
+real edges; the channel bench alone runs skarn_channel with the sequencer's gates.
 
 | Row (bench) | Limit | Slow | Typical | Fast | Netlist |
 |---|---|---|---|---|---|
-| -3 dB transimpedance bandwidth (ac) | >= 40 MHz | 54.0 | 61.0 | 72.4 | extracted core |
+| -3 dB transimpedance bandwidth (ac) | >= 40 MHz | 54.7 | 61.9 | 73.6 | extracted core |
 | THD, 1 MHz, 400 uA peak (thd) | <= -50 dB | -87.2 | -97.5 | -104.5 | extracted core |
-| dynamic range, 1 kHz to 20 MHz (noise) | >= 60 dB | 71.2 | 69.6 | 68.3 | extracted core |
+| dynamic range, 1 kHz to 20 MHz (noise) | >= 60 dB | 71.2 | 69.6 | 68.2 | extracted core |
 | active power (channel) | <= 6 mW | | 4.20 | | extracted core |
-| settling to 1 % after en, 200 uA (channel) | <= 2 us | 1.32 | 1.25 | 1.21 | extracted core |
-| READY after en (channel) | <= 2 us | 1.52 | 1.52 | 1.52 | extracted core |
-| READY after settling (channel, project row) | >= 0 us | 0.21 | 0.27 | 0.31 | extracted core |
+| settling to 1 % after en, 200 uA (channel) | <= 2 us | 1.33 | 1.26 | 1.22 | extracted core |
+| READY after en (channel) | <= 2 us | 1.42 | 1.42 | 1.42 | extracted core |
+| READY after settling (channel, project row) | >= 0 us | 0.09 | 0.16 | 0.20 | extracted core |
 | power-down current (power_down) | <= 2 uA | | | 0.017 | extracted core |
-| highest npn13G2 Vce, wake and power-down (channel) | <= 1.5 V | 1.13 | 1.15 | 1.14 | extracted core |
+| highest npn13G2 Vce, wake and power-down (channel) | <= 1.5 V | 1.13 | 1.16 | 1.16 | extracted core |
 | transimpedance, +-400 uA (channel) | 1.94 to 2.06 kOhm at tt, 1.76 to 2.24 | 2.168 | 1.991 | 1.821 | extracted core |
 | differential loop phase margin (stability) | >= 45 deg | 61.1 | 64.5 | 65.6 | schematic copy |
-| common-mode and buffer loop phase margin, worst (stability) | >= 45 deg | 62.7 | 58.2 | 57.1 | schematic copy |
-| bias start-up (startup) | <= 1 us | 0.66 | 0.44 | 0.32 | extracted core |
-| wake at +-400 uA, worst sign: Vce, READY after settling, clamped and power-down vod (wake, project rows) | 1.5 V, 0 us, 50 mV, 50 mV | 1.135, 0.157, 3.5, 3.5 | 1.149, 0.258, 4.5, 5.2 | 1.139, 0.298, 6.6, 7.6 | extracted core |
-| power-up with +200 uA per pin, highest Vce (supply_order, project row) | <= 1.5 V | 1.184 | | | extracted core |
+| common-mode and buffer loop phase margin, worst (stability) | >= 45 deg | 62.5 | 58.0 | 56.8 | schematic copy |
+| peaking of the transimpedance (ac, project row) | <= 1 dB | 0.003 | 0.000 | 0.000 | extracted core |
+| output common-mode reference (ac, project row) | 1.135 to 1.185 V | 1.164 | 1.165 | 1.165 | extracted core |
+| common-mode input current to differential output, 10 MHz (cm_rejection, project row) | >= 60 dB | 71.4 | 72.9 | 74.7 | extracted core |
+| bias start-up (startup) | <= 1 us | 0.67 | 0.46 | 0.33 | extracted core |
+| wake at +-400 uA, worst sign: Vce, READY after settling, clamped and power-down vod (wake, project rows) | 1.5 V, 0 us, 50 mV, 50 mV | 1.128, 0.062, 3.5, 3.5 | 1.156, 0.149, 5.2, 5.2 | 1.161, 0.196, 7.6, 7.6 | extracted core |
+| wrong-sign output after the clamp release, +-400 uA, worst sign (wake, project row release_excursion) | <= 80 mV | 57.0 | 46.7 | 23.7 | extracted core |
+| held off with +-200 uA per pin: Vce, pin voltage (power_down, project rows) | 1.5 V, 50 mV | 0.660, 23.8 | 0.681, 28.4 | 0.588, 33.5 | extracted core |
+| power-up with +200 uA per pin, highest Vce (powerup, skarn_afe, project row) | <= 1.5 V | 1.162 | | | extracted core |
 | q2 headroom, +200 uA per pin (headroom, project row) | >= 0.12 V | 0.151 | | | extracted core |
-| overload +-800 uA, worst sign: Vce, recovery, drive (step, project rows) | 1.5 V, 0.5 us, 270 uA | 1.027, 0.117, 271.9 | 0.899, 0.078, 397.3 | 0.824, 0.037, 400.0 | extracted core |
-| full-scale step slew and overshoot, +400 uA (step, figures) | | 15.7 V/us, 23.9 % | 27.3 V/us, 27.9 % | 45.2 V/us, 30.4 % | extracted core |
-| offset sigma, 20 samples (offset, stretch) | <= 2 uA | 1.89 | 2.31 | 2.81 | extracted core |
+| overload +-800 uA, worst sign: Vce, recovery, drive (step, project rows) | 1.5 V, 0.5 us, 270 uA | 1.031, 0.117, 271.9 | 0.898, 0.078, 397.3 | 0.824, 0.036, 400.0 | extracted core |
+| full-scale step slew and overshoot, +400 uA (model bench's transistor step, figures) | | 15.7 V/us, 24.1 % | 27.3 V/us, 28.3 % | 45.3 V/us, 31.3 % | extracted core |
+| offset sigma, 20 samples (offset, stretch) | <= 2 uA | 1.65 | 1.97 | 2.37 | extracted core |
 | THD at typical (thd, stretch) | <= -60 dB | | -97.5 | | extracted core |
-| model bandwidth against the transistors (model) | <= 10 % | 0.68 | 0.63 | 0.45 | model and extracted core |
-| model's own -3 dB bandwidth (model, project row) | >= 40 MHz | 53.6 | 60.6 | 72.1 | model |
-| model's own THD, 1 MHz, 400 uA peak (model, project row) | <= -50 dB | -118.9 | -122.9 | -126.4 | model |
+| model bandwidth against the transistors (model) | <= 10 % | 0.66 | 0.59 | 0.37 | model and extracted core |
+| model's own -3 dB bandwidth (model, project row) | >= 40 MHz | 54.3 | 61.5 | 73.3 | model |
+| model's own THD, 1 MHz, 400 uA peak (model, project row) | <= -50 dB | -118.8 | -122.8 | -126.3 | model |
 | failed checks of the sequencer bench (logic) | 0 | | 0 | | RTL, gates and model |
 | unknown outputs after reset (logic) | 0 | | 0 | | RTL and gates |
-| worst setup and hold slack, slow and fast Liberty, 5 % derate (flow) | >= 0 ns | | 38.81, 0.109 | | routed skarn_seq |
+| worst setup and hold slack, slow and fast Liberty, 5 % derate (flow) | >= 0 ns | | 38.79, 0.106 | | routed skarn_seq |
 | routing, antenna and DRC violations (flow) | 0 | | 0 | | routed skarn_seq |
 
 The drawn core (signoff/skarn_core.toml, kind analog) has zero DRC errors and an LVS match. Its
-own row, the bandwidth with the extracted core in skarn_afe, is met at every corner (54.0 MHz at
-slow). It measures 248.6 um by 329.1 um (81,811 um2) against the 62,500 um2 of the floorplan,
-which stays unmet with the three recorded attempts in signoff/pending. The project's rule
+own row, the bandwidth with the extracted core in skarn_afe, is met at every corner (54.7 MHz at
+slow). It measures 248.6 um by 368.5 um (91,612 um2) against the 62,500 um2 of the floorplan,
+which stays unmet with the three recorded attempts in signoff/pending. The input pair with its
+reference, the input mirrors and each side's mirror and switch groups are drawn common-centroid
+with dummies; the layout script prints the centroid distance of each group, and
+doc/layout.rst holds that table, the twin-net capacitances and the picture. The project's rule
 measurement (make rules) finds no LU.b or wide-metal violation, with every N+ region within
-11.1 um of a substrate tie. The offset stretch rows are missed on the extracted core (1.50 uA at
-tt on the schematic). Runs outside CI (crossings, supply order, power-up with pin current) are
-in doc/verification.rst, and the open-loop figures of the amplifier and the supply rejection in
-the datasheet.
+11.1 um of a substrate tie. The offset stretch row at the extreme corners is missed at fast
+(2.37 uA). Runs outside CI (crossings, supply order and power-up with pin current, supply
+rejection) are in doc/verification.rst, the open-loop figures of the amplifier and the supply
+rejection in the datasheet, and the run time of each bench in the verification record's section
+"CI run time".
 
 Four planted faults are caught in the same run, each a patch in tests/faults applied to a copy:
-the bias start-up pull-down with its gate on avss (bias_startup fails), the bias core's emitter
-resistor drawn at twice its length (the model's own THD fails, -24.6 dB at slow), the clamp
-released on entry to WAKE (the sequencer bench fails with 579 failed checks) and a port label of
-the drawn core on the wrong net (LVS fails).
+the bias start-up pull-down with its gate on avss (bias_startup fails, 2.0 us at tt), the bias
+core's emitter resistor drawn at twice its length (the model's own THD fails, -24.6 dB at
+slow), the clamp released on entry to WAKE (the sequencer bench fails with 571 failed checks)
+and a port label of the drawn core on the wrong net (LVS fails).
 
 Rows that are not met yet, and every part that is not built yet, are listed in signoff/pending
 with their figures and reasons.

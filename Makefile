@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 CORE_GDS  := build/gds/skarn_core.gds
 CORE_PEX  := build/pex/skarn_core.spice
 
-.PHONY: all seq probes nodesets test channel model plots clean gds pex rules picture crossings supplies rejection inbuf flow coa twins
+.PHONY: all seq probes nodesets test channel model plots clean gds pex rules picture crossings supplies rejection inbuf flow coa twins model-speed
 
 SPICE     := $(wildcard spice/*.spice spice/core/*.spice)
 
@@ -161,6 +161,11 @@ rejection: all
 	  'name=$$0.$$2.$$3; samples=; [ $$3 = nominal ] || samples="--samples $$3"; \
 	     signoff sim benches/outside_ci.toml supply_rejection -j 1 --corner $$2 --at ipin=$$1 $$samples --out build/rejection/$$name > build/rejection/$$name.log 2>&1; echo "$$name exit $$?"; \
 	     grep "^row\|supply_rejection " build/rejection/$$name.log | tail -n 4'
+
+# outside CI: the model's simulated microseconds per second against the transistors' at typical
+model-speed: all
+	signoff sim benches/outside_ci.toml model_speed --corner tt --out build/model_speed > build/model_speed.log 2>&1; \
+	  status=$$?; grep "model_speed tt" build/model_speed.log; exit $$status
 
 # datasheet plots from the last sign-off run (needs gnuplot; not part of the tests)
 RUN ?= build/signoff/skarn/spec

@@ -9,13 +9,13 @@ proc run {log args} {
   }
 }
 
-# the model bench's own extraction at this corner, in a folder of its own
+# the model bench's own fit at this corner, in a folder of its own
 proc model_parameters {dir} {
   global env
   file mkdir $dir
   set bench_dir $env(SIGNOFF_DIR)
   set env(SIGNOFF_DIR) [file normalize $dir]
-  set failed [catch {run $dir/model.log tclsh benches/model.tcl} message]
+  set failed [catch {run $dir/model.log tclsh benches/model.tcl fit} message]
   set env(SIGNOFF_DIR) $bench_dir
   if {$failed} { error $message }
   return [logic::parameters $dir/skarn_channel.params]

@@ -149,8 +149,8 @@ proc measure::sample_at {times values t} {
   return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
-# total harmonic distortion over the last whole periods of the record
-proc measure::thd_db {times values frequency {periods 2} {harmonics 9}} {
+# magnitudes of the first harmonics over the last whole periods of the record
+proc measure::harmonics {times values frequency periods harmonics} {
   if {[llength $times] != [llength $values]} { fail "times and values differ in length" }
   if {$frequency <= 0} { fail "the fundamental must be positive" }
   set period [expr {1.0 / $frequency}]
@@ -162,7 +162,7 @@ proc measure::thd_db {times values frequency {periods 2} {harmonics 9}} {
   for {set n 0} {$n < $points} {incr n} {
     lappend grid [sample_at $times $values [expr {$start + $n * $periods * $period / $points}]]
   }
-  set power 0.0
+  set magnitudes {}
   for {set harmonic 1} {$harmonic <= $harmonics} {incr harmonic} {
     set real 0.0
     set imaginary 0.0
@@ -173,16 +173,160 @@ proc measure::thd_db {times values frequency {periods 2} {harmonics 9}} {
       set imaginary [expr {$imaginary + $value * sin($angle)}]
       incr n
     }
-    set magnitude [expr {hypot($real, $imaginary) * 2.0 / $points}]
-    if {$harmonic == 1} {
-      set fundamental $magnitude
-    } else {
-      set power [expr {$power + $magnitude * $magnitude}]
-    }
+    lappend magnitudes [expr {hypot($real, $imaginary) * 2.0 / $points}]
   }
-  if {$fundamental <= 0} { fail "no fundamental in the record" }
+  if {[lindex $magnitudes 0] <= 0} { fail "no fundamental in the record" }
+  return $magnitudes
+}
+
+# total harmonic distortion over the last whole periods of the record
+proc measure::thd_db {times values frequency {periods 2} {harmonics 9}} {
+  set magnitudes [harmonics $times $values $frequency $periods $harmonics]
+  set power 0.0
+  foreach magnitude [lrange $magnitudes 1 end] { set power [expr {$power + $magnitude * $magnitude}] }
   if {$power <= 0} { return -200.0 }
-  return [expr {10.0 * log10($power) - 20.0 * log10($fundamental)}]
+  return [expr {10.0 * log10($power) - 20.0 * log10([lindex $magnitudes 0])}]
+}
+
+# one harmonic against the fundamental over the last whole periods of the record
+proc measure::harmonic_db {times values frequency harmonic {periods 1}} {
+  if {$harmonic < 2} { fail "harmonic $harmonic is not above the fundamental" }
+  set magnitudes [harmonics $times $values $frequency $periods $harmonic]
+  set magnitude [lindex $magnitudes end]
+  if {$magnitude <= 0} { return -200.0 }
+  return [expr {20.0 * log10($magnitude / [lindex $magnitudes 0])}]
+}
+
+# largest difference of a record from a reference record over the reference's span, in percent
+# of the reference's peak magnitude; the record is interpolated at the reference's times
+proc measure::difference_pct {times values reference_times reference_values} {
+  if {[llength $times] != [llength $values] || [llength $reference_times] != [llength $reference_values]} {
+    fail "times and values differ in length"
+  }
+  if {[llength $times] < 2 || [llength $reference_times] < 2} { fail "a record holds fewer than two points" }
+  if {[lindex $times 0] > [lindex $reference_times 0] || [lindex $times end] < [lindex $reference_times end]} {
+    fail "the record does not span the reference, [lindex $reference_times 0] to [lindex $reference_times end] s"
+  }
+  set peak 0.0
+  set largest 0.0
+  foreach t $reference_times reference $reference_values {
+    set peak [expr {max($peak, abs($reference))}]
+    set largest [expr {max($largest, abs([sample_at $times $values $t] - $reference))}]
+  }
+  if {$peak <= 0} { fail "the reference record is zero throughout" }
+  return [expr {100.0 * $largest / $peak}]
+}
+
+# pure delay that the measured response adds to two poles, 1 / (1 + s / (w0 q) + s^2 / w0^2), as
+# the least-squares slope of the excess phase against angular frequency up to a frequency; rows
+# of frequency and the response's real and imaginary parts, whose sign the first row sets
+proc measure::excess_delay {rows w0 q f_max} {
+  if {$w0 <= 0 || $q <= 0} { fail "the poles are not positive" }
+  lassign [lindex $rows 0] - real0 imaginary0
+  set sign [expr {$real0 < 0 ? -1.0 : 1.0}]
+  set sum_xy 0.0
+  set sum_xx 0.0
+  set points 0
+  set previous 0.0
+  foreach row $rows {
+    if {[llength $row] != 3} { fail "a response row needs frequency, real and imaginary parts" }
+    lassign $row f real imaginary
+    if {$f > $f_max} { break }
+    set w [expr {2.0 * acos(-1) * $f}]
+    set phase [expr {atan2($sign * $imaginary, $sign * $real) + atan2($w / ($w0 * $q), 1.0 - ($w / $w0) ** 2)}]
+
+    # unwrapped against the point before
+    while {$phase - $previous > acos(-1)} { set phase [expr {$phase - 2.0 * acos(-1)}] }
+    while {$previous - $phase > acos(-1)} { set phase [expr {$phase + 2.0 * acos(-1)}] }
+    set previous $phase
+    set sum_xy [expr {$sum_xy + $w * $phase}]
+    set sum_xx [expr {$sum_xx + $w * $w}]
+    incr points
+  }
+  if {$points < 3} { fail "fewer than three points up to $f_max Hz" }
+  return [expr {-$sum_xy / $sum_xx}]
+}
+
+# closed loop L / (1 + L) of an integrator wu, a pole wp and a delay inside the loop,
+# L = wu wp exp(-s delay) / (s (s + wp)), at an angular frequency
+proc measure::delayed_loop {wu wp delay w} {
+  set loop [c_div [list [expr {$wu * $wp * cos($w * $delay)}] [expr {-$wu * $wp * sin($w * $delay)}]] \
+    [list [expr {-$w * $w}] [expr {$w * $wp}]]]
+  return [c_div $loop [c_add {1.0 0.0} $loop]]
+}
+
+proc measure::loop_misfit {points x} {
+  lassign $x log_wu log_wp log_delay
+  set sum 0.0
+  foreach {w measured} $points {
+    lassign [c_add [delayed_loop [expr {exp($log_wu)}] [expr {exp($log_wp)}] [expr {exp($log_delay)}] $w] \
+      [list [expr {-[lindex $measured 0]}] [expr {-[lindex $measured 1]}]]] re im
+    set sum [expr {$sum + $re * $re + $im * $im}]
+  }
+  return $sum
+}
+
+# wu, wp and the delay of that loop, fitted to a response in magnitude and phase up to a frequency
+# by a simplex search over their logarithms from a first guess, for a fixed count of iterations;
+# rows of frequency and the response's real and imaginary parts, taken relative to the magnitude of
+# the first row with the sign of its real part
+proc measure::loop_fit {rows wu wp delay f_max {iterations 200}} {
+  if {$wu <= 0 || $wp <= 0 || $delay <= 0} { fail "the first guess is not positive" }
+  lassign [lindex $rows 0] - real0 imaginary0
+  set reference [list [expr {($real0 < 0 ? -1.0 : 1.0) * hypot($real0, $imaginary0)}] 0.0]
+  set points {}
+  foreach row $rows {
+    if {[llength $row] != 3} { fail "a response row needs frequency, real and imaginary parts" }
+    lassign $row f real imaginary
+    if {$f > $f_max} { break }
+    lappend points [expr {2.0 * acos(-1) * $f}] [c_div [list $real $imaginary] $reference]
+  }
+  if {[llength $points] < 6} { fail "fewer than three points up to $f_max Hz" }
+
+  # restarted about the best point with smaller steps, since a simplex can collapse early
+  set best [list [expr {log($wu)}] [expr {log($wp)}] [expr {log($delay)}]]
+  foreach size {0.2 0.05 0.01} {
+    set simplex [list [list [loop_misfit $points $best] $best]]
+    foreach axis {0 1 2} {
+      set x [lreplace $best $axis $axis [expr {[lindex $best $axis] + $size}]]
+      lappend simplex [list [loop_misfit $points $x] $x]
+    }
+    for {set iteration 0} {$iteration < $iterations} {incr iteration} {
+      set simplex [lsort -real -index 0 $simplex]
+      lassign [lindex $simplex end] worst_cost worst
+      set centre {0.0 0.0 0.0}
+      foreach vertex [lrange $simplex 0 2] {
+        foreach axis {0 1 2} { lset centre $axis [expr {[lindex $centre $axis] + [lindex $vertex 1 $axis] / 3.0}] }
+      }
+      set trial {}
+      foreach c $centre w $worst { lappend trial [expr {2.0 * $c - $w}] }
+      set trial_cost [loop_misfit $points $trial]
+      if {$trial_cost < [lindex $simplex 0 0]} {
+        set further {}
+        foreach c $centre w $worst { lappend further [expr {3.0 * $c - 2.0 * $w}] }
+        set further_cost [loop_misfit $points $further]
+        lset simplex end [expr {$further_cost < $trial_cost ? [list $further_cost $further] : [list $trial_cost $trial]}]
+      } elseif {$trial_cost < [lindex $simplex 2 0]} {
+        lset simplex end [list $trial_cost $trial]
+      } else {
+        set inner {}
+        foreach c $centre w $worst { lappend inner [expr {($c + $w) / 2.0}] }
+        set inner_cost [loop_misfit $points $inner]
+        if {$inner_cost < $worst_cost} {
+          lset simplex end [list $inner_cost $inner]
+        } else {
+          set low [lindex $simplex 0 1]
+          foreach index {1 2 3} {
+            set shrunk {}
+            foreach b $low v [lindex $simplex $index 1] { lappend shrunk [expr {($b + $v) / 2.0}] }
+            lset simplex $index [list [loop_misfit $points $shrunk] $shrunk]
+          }
+        }
+      }
+    }
+    set best [lindex [lsort -real -index 0 $simplex] 0 1]
+  }
+  return [list [expr {exp([lindex $best 0])}] [expr {exp([lindex $best 1])}] [expr {exp([lindex $best 2])}]]
 }
 
 # time after which the record stays within a relative band of its final value

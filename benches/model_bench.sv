@@ -1,11 +1,13 @@
 `timescale 1ns / 1fs
 
 module skarn_model_bench #(
-  parameter real STEP    = 10e-12,
+  parameter real STEP    = 1e-9,
   parameter real RM      = 0.0,
   parameter real A3      = 0.0,
-  parameter real W0      = 0.0,
-  parameter real Q       = 0.0,
+  parameter real B3      = 0.0,
+  parameter real WU      = 0.0,
+  parameter real WP      = 0.0,
+  parameter real DELAY   = 0.0,
   parameter real SLEW    = 0.0,
   parameter real WINDUP  = 0.0,
   parameter real VCM     = 0.0,
@@ -14,27 +16,32 @@ module skarn_model_bench #(
   parameter real TAU_OFF = 0.0,
   parameter real AVDD    = 0.0,
   parameter real DVDD    = 0.0,
-  parameter real ISTEP   = 0.0,     // differential step, A
-  parameter real EDGE    = 0.0,     // s
-  parameter real DELAY   = 0.0,     // step start in its record, s
+  parameter      WAVE    = "step",  // step, sine or sweep
+  parameter      OUT     = "model_record.txt",
+  parameter real SIGNAL  = 0.0,     // differential step or sine amplitude, A
+  parameter real START   = 0.0,     // step edge or sine start in the record, s
+  parameter real EDGE    = 2e-9,    // s
+  parameter real FREQUENCY = 0.0,   // sine, Hz
   parameter real RECORD  = 0.0,     // s
-  parameter int  SWEEP   = 1,
-  parameter real ISINE   = 2e-6,    // differential amplitude, A
-  parameter real F_START = 1e6,
-  parameter real F_STOP  = 1e9,
-  parameter int  PER_DECADE = 30,
-  parameter real F_THD   = 1e6      // full-scale sine after the step
+  parameter int  EVERY   = 1,       // steps between written points
+  parameter real F_START = 1e6,     // sweep of a small sine
+  parameter real F_STOP  = 300e6,
+  parameter int  PER_DECADE = 30
 );
 
   localparam real PI = 3.14159265358979;
   localparam real NS = 1e9;
 
+  // the model's own step, which the bench keeps to
+  localparam real H = DELAY > 0.0 ? DELAY / $ceil(DELAY / STEP) : STEP;
+
   real  inp, inn, outp, outn, avdd, dvdd;
   logic clk, rst_n, en, ready;
 
   skarn_channel_model #(
-    .STEP(STEP), .RM(RM), .A3(A3), .W0(W0), .Q(Q), .SLEW(SLEW), .WINDUP(WINDUP), .VCM(VCM),
-    .T_BIAS(T_BIAS), .TAU_ON(TAU_ON), .TAU_OFF(TAU_OFF), .AVDD(AVDD), .DVDD(DVDD)
+    .STEP(STEP), .RM(RM), .A3(A3), .B3(B3), .WU(WU), .WP(WP), .DELAY(DELAY), .SLEW(SLEW),
+    .WINDUP(WINDUP), .VCM(VCM), .T_BIAS(T_BIAS), .TAU_ON(TAU_ON), .TAU_OFF(TAU_OFF), .AVDD(AVDD),
+    .DVDD(DVDD)
   ) dut (
     .inp(inp), .inn(inn), .outp(outp), .outn(outn), .clk(clk), .rst_n(rst_n), .en(en),
     .ready(ready), .avdd(avdd), .dvdd(dvdd)
@@ -49,30 +56,53 @@ module skarn_model_bench #(
     inn = -iin / 2.0;
   endtask
 
-  // the bench acts half a step after each update of the model
+  // the bench sets the input for the next update half a step ahead of it
   task automatic tick;
-    #(STEP * NS);
+    #(H * NS);
   endtask
 
-  // response to a small sine over whole periods, at least 100 ns, after 50 ns of settling
+  function automatic real wave(input real t);
+    if (WAVE == "sine")
+      return t < START ? 0.0 : SIGNAL * $sin(2.0 * PI * FREQUENCY * (t - START));
+    return SIGNAL * (t < START ? 0.0 : (t < START + EDGE ? (t - START) / EDGE : 1.0));
+  endfunction
+
+  // back to half a step after the model's updates, which run at whole steps from time zero
+  task automatic align;
+    real now;
+    now = $realtime / (H * NS);
+    #(($floor(now - 0.5) + 1.5 - now) * H * NS);
+  endtask
+
+  // response to a small sine by least squares over whole periods, at least 200 ns, after 50 ns
   task automatic sine(input real f, output real re, output real im);
     int  settle, count;
-    real t, x, y;
-    settle = $rtoi($ceil(50e-9 / STEP));
-    count = $rtoi($floor($ceil(100e-9 * f) / f / STEP + 0.5));
-    x = 0.0;
-    y = 0.0;
+    real t, s, c, y, ss, cc, sc, ys, yc, det;
+    settle = $rtoi($ceil(50e-9 / H));
+    count = $rtoi($floor($ceil(200e-9 * f) / f / H + 0.5));
+    ss = 0.0;
+    cc = 0.0;
+    sc = 0.0;
+    ys = 0.0;
+    yc = 0.0;
     for (int k = 0; k < settle + count; k++) begin
-      t = k * STEP;
-      drive(ISINE * $sin(2.0 * PI * f * t));
+      t = k * H;
+      drive(1e-6 * $sin(2.0 * PI * f * t));
       tick();
       if (k >= settle) begin
-        x = x + (outp - outn) * $sin(2.0 * PI * f * t);
-        y = y + (outp - outn) * $cos(2.0 * PI * f * t);
+        s = $sin(2.0 * PI * f * t);
+        c = $cos(2.0 * PI * f * t);
+        y = outp - outn;
+        ss = ss + s * s;
+        cc = cc + c * c;
+        sc = sc + s * c;
+        ys = ys + y * s;
+        yc = yc + y * c;
       end
     end
-    re = 2.0 * x / count / ISINE;
-    im = 2.0 * y / count / ISINE;
+    det = ss * cc - sc * sc;
+    re = (ys * cc - yc * sc) / det / 1e-6;
+    im = (yc * ss - ys * sc) / det / 1e-6;
     drive(0.0);
   endtask
 
@@ -80,14 +110,14 @@ module skarn_model_bench #(
   real f, re, im, t;
 
   initial begin
-    if (ISTEP == 0.0 || EDGE <= 0.0 || DELAY <= 0.0 || RECORD <= DELAY)
-      $fatal(1, "skarn_model_bench: the step is not set");
+    if (WAVE != "sweep" && (SIGNAL == 0.0 || RECORD <= START || (WAVE == "sine" && FREQUENCY <= 0.0)))
+      $fatal(1, "skarn_model_bench: the input record is not set");
     rst_n = 1'b0;
     en = 1'b0;
     avdd = AVDD;
     dvdd = DVDD;
     drive(0.0);
-    #(STEP * NS / 2.0);
+    #(H * NS / 2.0);
 
     #100 rst_n = 1'b1;
     #100 en = 1'b1;
@@ -97,40 +127,26 @@ module skarn_model_bench #(
     join_any
     disable wake;
     #500;
+    align();
 
-    if (SWEEP) begin
-      file = $fopen("model_sweep.txt", "w");
+    file = $fopen(OUT, "w");
+    if (WAVE == "sweep") begin
       points = $rtoi($floor(PER_DECADE * $log10(F_STOP / F_START) + 0.5));
       for (int n = 0; n <= points; n++) begin
         f = F_START * 10.0 ** (real'(n) / PER_DECADE);
         sine(f, re, im);
         $fdisplay(file, "%.6e %.6e %.6e", f, re, im);
       end
-      $fclose(file);
-      for (int k = 0; k < $rtoi(200e-9 / STEP); k++) tick();
-    end
-
-    // full-scale step, the same as that of the transistors
-    file = $fopen("model_step.txt", "w");
-    for (int k = 0; k * STEP < RECORD; k++) begin
-      t = k * STEP;
-      drive(ISTEP * (t < DELAY ? 0.0 : (t < DELAY + EDGE ? (t - DELAY) / EDGE : 1.0)));
-      tick();
-      if (k % 10 == 0) $fdisplay(file, "%.6e %.6e", t, outp - outn);
+    end else begin
+      points = $rtoi($ceil(RECORD / H)) + 1;
+      for (int k = 0; k <= points; k++) begin
+        t = k * H;
+        drive(wave(t));
+        tick();
+        if (k % EVERY == 0) $fdisplay(file, "%.6e %.9e", t, outp - outn);
+      end
     end
     $fclose(file);
-
-    // three periods of a full-scale sine, for the model's own distortion
-    if (SWEEP) begin
-      file = $fopen("model_sine.txt", "w");
-      for (int k = 0; k * STEP < 3.0 / F_THD; k++) begin
-        t = k * STEP;
-        drive(ISTEP * $sin(2.0 * PI * F_THD * t));
-        tick();
-        if (k % 10 == 0) $fdisplay(file, "%.6e %.6e", t, outp - outn);
-      end
-      $fclose(file);
-    end
     $finish;
   end
 

@@ -372,6 +372,75 @@ check electrical_quoted_where {electrical::worst $values offset_sigma tt max} 2.
 check electrical_not_run {electrical::worst $values bandwidth fast min} {}
 check_error electrical_missing_row {electrical::worst $values thd tt max} "*no row thd*"
 check_error electrical_missing_file {electrical::read_values $scratch/absent.csv} "*no file*"
+lassign [sine_record 1e6 4 400 {1.0 0.0 0.01}] times values
+check harmonic_third {measure::harmonic_db $times $values 1e6 3} -40.0 0.05
+check harmonic_second_absent {expr {[measure::harmonic_db $times $values 1e6 2] < -100}} 1
+lassign [sine_record 1e6 4 400 {0.8 0.008}] times values
+check harmonic_second {measure::harmonic_db $times $values 1e6 2 2} -40.0 0.05
+check_error harmonic_fundamental {measure::harmonic_db $times $values 1e6 1} "*not above*"
+check_error harmonic_short_record {measure::harmonic_db $times $values 1e5 3} "*shorter*"
+
+# largest difference against a reference, with the larger error first and then last
+proc bumped_record {first second} {
+  set times {}
+  set values {}
+  set reference {}
+  for {set n 0} {$n <= 100} {incr n} {
+    set t [expr {$n * 1e-9}]
+    set value [expr {0.5 * sin(2 * acos(-1) * 1e7 * $t)}]
+    lappend times $t
+    lappend reference $value
+    lappend values [expr {$value + ($n == 20 ? $first : 0.0) + ($n == 80 ? $second : 0.0)}]
+  }
+  return [list $times $values $reference]
+}
+lassign [bumped_record 0.02 -0.005] times values reference
+check difference_first {measure::difference_pct $times $values $times $reference} 4.0 1e-9
+lassign [bumped_record 0.005 -0.02] times values reference
+check difference_last {measure::difference_pct $times $values $times $reference} 4.0 1e-9
+check_error difference_short_record {measure::difference_pct [lrange $times 0 50] [lrange $values 0 50] $times $reference} "*does not span*"
+check_error difference_uneven {measure::difference_pct $times [lrange $values 1 end] $times $reference} "*differ*"
+check_error difference_zero_reference {measure::difference_pct $times $values $times [lrepeat 101 0.0]} "*zero throughout*"
+
+# delay beyond two poles, from an inverting response
+proc delayed_response {delay} {
+  set rows {}
+  set w0 [expr {2 * acos(-1) * 60e6}]
+  for {set n 0} {$n <= 150} {incr n} {
+    set f [expr {1e5 * 10 ** ($n / 50.0)}]
+    set w [expr {2 * acos(-1) * $f}]
+    set denominator [list [expr {1.0 - ($w / $w0) ** 2}] [expr {$w / ($w0 * 0.7)}]]
+    set response [measure::c_div [list -2000.0 0.0] $denominator]
+    lappend rows [list $f {*}[measure::c_mul $response [list [expr {cos($w * $delay)}] [expr {-sin($w * $delay)}]]]]
+  }
+  return $rows
+}
+set w0 [expr {2 * acos(-1) * 60e6}]
+check delay_lagging {measure::excess_delay [delayed_response 1.25e-9] $w0 0.7 75e6} 1.25e-9 1e-12
+check delay_leading {measure::excess_delay [delayed_response -0.5e-9] $w0 0.7 75e6} -0.5e-9 1e-12
+check_error delay_few_points {measure::excess_delay [delayed_response 1e-9] $w0 0.7 1.05e5} "*fewer than three*"
+check_error delay_short_row {measure::excess_delay {{1e5 -2000.0 0.0} {1e6 -2000.0}} $w0 0.7 75e6} "*real and imaginary*"
+check_error delay_no_poles {measure::excess_delay [delayed_response 1e-9] 0.0 0.7 75e6} "*not positive*"
+
+# the loop with its delay inside, fitted back from its own closed form, from guesses on either side
+proc loop_rows {wu wp delay} {
+  set rows {}
+  for {set n 0} {$n <= 150} {incr n} {
+    set f [expr {1e5 * 10 ** ($n / 50.0)}]
+    set h [measure::delayed_loop $wu $wp $delay [expr {2 * acos(-1) * $f}]]
+    lappend rows [list $f [expr {-2000.0 * [lindex $h 0]}] [expr {-2000.0 * [lindex $h 1]}]]
+  }
+  return $rows
+}
+set rows [loop_rows 2.6e8 6.0e8 0.8e-9]
+check loop_dc {lindex [measure::delayed_loop 2.6e8 6.0e8 0.8e-9 1.0] 0} 1.0 1e-6
+lassign [measure::loop_fit $rows 2.0e8 5.0e8 1.2e-9 75e6] wu wp delay
+check loop_fit_low {expr {abs($wu / 2.6e8 - 1) < 0.005 && abs($wp / 6.0e8 - 1) < 0.005 && abs($delay / 0.8e-9 - 1) < 0.005}} 1
+lassign [measure::loop_fit $rows 3.2e8 7.5e8 0.5e-9 75e6] wu wp delay
+check loop_fit_high {expr {abs($wu / 2.6e8 - 1) < 0.005 && abs($wp / 6.0e8 - 1) < 0.005 && abs($delay / 0.8e-9 - 1) < 0.005}} 1
+check_error loop_fit_guess {measure::loop_fit $rows 2.0e8 -5.0e8 1.2e-9 75e6} "*not positive*"
+check_error loop_fit_few_points {measure::loop_fit $rows 2.0e8 5.0e8 1.2e-9 1.05e5} "*fewer than three*"
+check_error loop_fit_short_row {measure::loop_fit {{1e5 -2000.0 0.0} {1e6 -2000.0}} 2.0e8 5.0e8 1.2e-9 75e6} "*real and imaginary*"
 write_file $scratch/values_garbled.csv "row,where,value,unit,netlist\nbandwidth,tt,61.0x,MHz,schematic\n"
 check_error electrical_garbled {electrical::read_values $scratch/values_garbled.csv} "*not a number*"
 write_file $scratch/values_nocorner.csv "row,where,value,unit,netlist\nbandwidth,typical,61.0,MHz,schematic\n"
@@ -459,19 +528,60 @@ write_file $scratch/model.params "\n"
 check_error parameters_empty {read_parameters $scratch/model.params} "*no parameters*"
 check_error parameters_missing {read_parameters $scratch/absent.params} "*cannot read*"
 
-# the model at known parameters: Butterworth poles at 50 MHz, 20 V/us, and its bandwidth from its own sweep
-set known [dict create RM 2000.0 A3 0.0 W0 [expr {2 * acos(-1) * 50e6}] Q [expr {sqrt(0.5)}] SLEW 20e6 WINDUP 0.1 \
-  VCM 1.16 T_BIAS 0.4e-6 TAU_ON 50e-9 TAU_OFF 30e-9 AVDD 2.5 DVDD 1.2 \
-  ISTEP 400e-6 EDGE 2e-9 DELAY 50e-9 RECORD 450e-9 F_START 5e6 F_STOP 200e6 PER_DECADE 20]
-run_model [pwd] $scratch/model $known
-lassign [measure::response $scratch/model/model_sweep.txt] frequencies magnitudes
-check model_bandwidth {measure::corner_frequency $frequencies $magnitudes} 50e6 0.5e6
-check model_transimpedance {lindex $magnitudes 0} 2000.0 2.0
-check model_inverting {expr {[lindex [measure::read_table $scratch/model/model_sweep.txt 3] 0 1] < 0}} 1
-lassign [step_figures $scratch/model/model_step.txt 50e-9] slew overshoot final
+# the model at known parameters: a loop of wu 2.2e8/s, wp 6.4e8/s and 1.5 ns, 20 V/us, and its
+# response from its own sweep against the loop's closed form
+set known [dict create RM 2000.0 A3 0.0 B3 0.0 WU 2.2e8 WP 6.4e8 DELAY 1.5e-9 \
+  SLEW 20e6 WINDUP 0.1 VCM 1.16 T_BIAS 0.4e-6 TAU_ON 50e-9 TAU_OFF 30e-9 AVDD 2.5 DVDD 1.2]
+proc loop_response {frequency} {
+  global known
+  set h [measure::delayed_loop [dict get $known WU] [dict get $known WP] [dict get $known DELAY] [expr {2 * acos(-1) * $frequency}]]
+  return [list [expr {-2000.0 * [lindex $h 0]}] [expr {-2000.0 * [lindex $h 1]}]]
+}
+# at a tenth of the step the input's interpolation between samples costs nothing; at the step of
+# 1 ns it costs about 2 % at 60 MHz
+foreach {step tolerance} {1e-10 0.005 1e-9 0.03} {
+  run_model [pwd] $scratch/model [dict merge $known [list WAVE sweep OUT model_sweep.txt F_START 5e6 F_STOP 80e6 PER_DECADE 20 STEP $step]]
+  set rows [measure::read_table $scratch/model/model_sweep.txt 3]
+  set largest 0.0
+  foreach row $rows {
+    lassign $row f real imaginary
+    lassign [loop_response $f] exact_real exact_imaginary
+    set largest [expr {max($largest, hypot($real - $exact_real, $imaginary - $exact_imaginary) / 2000.0)}]
+  }
+  check model_response_step_$step {expr {$largest < $tolerance}} 1
+}
+check model_sweep_points {llength $rows} 25
+check model_inverting {expr {[lindex $rows 0 1] < 0}} 1
+check model_transimpedance {expr {-[lindex $rows 0 1]}} [expr {-[lindex [loop_response 5e6] 0]}] 2.0
+
+lassign [model_record [pwd] $scratch/model $known [step_settings 400e-6 450e-9]] times values
+lassign [step_figures $times $values 50e-9] slew overshoot final
 check model_slew {set slew} 20e6 0.2e6
 check model_final {set final} -0.8 1e-3
-check_error model_parameter_missing {run_model [pwd] $scratch/model [dict remove $known SLEW]} "*missing or not positive*"
+check model_step_delayed {expr {[measure::sample_at $times $values 51e-9] == 0.0 && [measure::sample_at $times $values 53e-9] < 0.0}} 1
+lassign [model_record [pwd] $scratch/model [dict replace $known DELAY 0.2e-9] [step_settings 400e-6 450e-9]] times values
+check model_step_short_delay {expr {[measure::sample_at $times $values 51e-9] < 0.0}} 1
+
+# the linear loop at 1 ns against the same loop at a twentieth of that, on a small 2 ns ramp; the
+# delay's interpolation between stored errors costs under 1 % of the step
+set linear [dict replace $known SLEW 1e12 WINDUP 10.0]
+lassign [model_record [pwd] $scratch/model $linear [step_settings 1e-6 300e-9]] times values
+lassign [model_record [pwd] $scratch/fine [dict replace $linear STEP 5e-11] [step_settings 1e-6 300e-9]] fine_times fine_values
+check model_linear_step_fine {measure::difference_pct $times $values $fine_times $fine_values} 0.0 1.0
+
+# the input stage's cubic: the third harmonic rises with it and with frequency
+proc third {b3 frequency} {
+  global known scratch
+  lassign [model_record [pwd] $scratch/model [dict replace $known B3 $b3 SLEW 1e12 WINDUP 10.0] [sine_settings 400e-6 $frequency 0 [expr {2.0 / $frequency}]]] times values
+  return [measure::harmonic_db $times $values $frequency 3]
+}
+set third_1 [third 10.0 1e6]
+check model_cubic_doubled {expr {[third 20.0 1e6] - $third_1}} 6.02 0.3
+check model_cubic_frequency {expr {[third 10.0 2e6] - $third_1}} 18.06 1.0
+check model_cubic_none {expr {[third 0.0 1e6] < -150}} 1
+check_error model_parameter_missing {run_model [pwd] $scratch/model [dict merge [dict remove $known SLEW] {WAVE sweep}]} "*missing or out of range*"
+check_error model_no_delay {run_model [pwd] $scratch/model [dict merge [dict replace $known DELAY 0.0] {WAVE sweep}]} "*missing or out of range*"
+check_error model_record_unset {run_model [pwd] $scratch/model [dict merge $known {WAVE step}]} "*not set*"
 source [file join [file dirname [info script]] logic_test.tcl]
 source [file join [file dirname [info script]] wake_test.tcl]
 source [file join [file dirname [info script]] twin_nets_test.tcl]

@@ -6,6 +6,8 @@ SEQ_BUILD := build/skarn_seq
 PYTHON_EXE ?= python3
 CORE_GDS  := build/gds/skarn_core.gds
 CORE_PEX  := build/pex/skarn_core.spice
+LS_GDS    := build/gds/skarn_ls.gds
+LS_PEX    := build/pex/skarn_ls.spice
 
 .PHONY: all seq probes nodesets test channel model plots clean gds pex rules picture crossings supplies rejection inbuf flow coa twins
 
@@ -22,7 +24,7 @@ probes: build/probes/channel.save.inc build/probes/afe.save.inc
 # the three corners run at once
 nodesets: build/nodeset.inc build/nodeset_schematic.inc
 
-build/nodeset.inc: $(SPICE) $(CORE_PEX) benches/startup.sp benches/sources.inc scripts/nodesets.tcl
+build/nodeset.inc: $(SPICE) $(CORE_PEX) $(LS_PEX) benches/startup.sp benches/sources.inc scripts/nodesets.tcl
 	pids=""; for corner in tt slow fast; do \
 	  signoff sim signoff/skarn.toml startup --corner $$corner --out build/nodesets/$$corner > build/nodesets.$$corner.log 2>&1 & \
 	  pids="$$pids $$!"; \
@@ -38,8 +40,8 @@ build/nodeset_schematic.inc: $(SPICE) benches/startup.sp benches/sources.inc scr
 	for pid in $$pids; do wait $$pid || exit 1; done
 	tclsh scripts/nodesets.tcl $(foreach corner,tt slow fast,build/nodesets_schematic/$(corner)/spec/startup/$(corner)/startup_nodes.ic) $@
 
-# the drawn core as the channel's benches simulate it
-pex: $(CORE_PEX)
+# the drawn blocks as the channel's benches simulate them
+pex: $(CORE_PEX) $(LS_PEX)
 
 build/extracted/skarn_core.spice: $(CORE_GDS) $(SPICE)
 	signoff extract -D core_netlist= signoff/skarn_core.toml skarn_core
@@ -47,6 +49,14 @@ build/extracted/skarn_core.spice: $(CORE_GDS) $(SPICE)
 $(CORE_PEX): build/extracted/skarn_core.spice scripts/extracted_core.tcl
 	mkdir -p build/pex
 	tclsh scripts/extracted_core.tcl $< $@
+
+build/extracted/skarn_ls.spice: $(LS_GDS) spice/skarn_ls.spice
+	signoff extract signoff/skarn_ls.toml skarn_ls
+
+# the benches read a copy, which a later extraction cannot change under a running bench
+$(LS_PEX): build/extracted/skarn_ls.spice
+	mkdir -p build/pex
+	cp $< $@
 
 # the extracted core comes last, so that its flat devices and nets are the ones probed
 build/probes/channel.save.inc: $(SPICE) $(CORE_PEX) scripts/vce_probes.tcl
@@ -95,11 +105,15 @@ flow:
 inbuf:
 	tclsh spice/core/skarn_inbuf.tcl spice/core/skarn_inbuf.spice
 
-gds: $(CORE_GDS)
+gds: $(CORE_GDS) $(LS_GDS)
 
 $(CORE_GDS): layout/skarn_core.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/skarn_core.py $@
+
+$(LS_GDS): layout/skarn_ls.py layout/centroid.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/skarn_ls.py $@
 
 # the project's own measurement of LU.b and the wide-metal spacing rules on the drawn core
 rules: $(CORE_GDS)
@@ -109,8 +123,9 @@ rules: $(CORE_GDS)
 twins: $(CORE_PEX)
 	tclsh scripts/twin_nets.tcl $(CORE_PEX)
 
-picture: $(CORE_GDS)
+picture: $(CORE_GDS) $(LS_GDS)
 	$(PYTHON_EXE) layout/picture.py $(CORE_GDS) doc/skarn_core_layout.png --width 500
+	$(PYTHON_EXE) layout/picture.py $(LS_GDS) doc/skarn_ls_layout.png --width 500
 
 # runs recorded outside CI (see doc/verification.rst): each block's shortest bench at the crossings of
 # the corners, and the channel with either supply order and with pin current during power-up

@@ -8,8 +8,8 @@ vdvdd dvdd 0 {dvdd}
 
 * skarn_afe with the far ends of the feedback network and the core's supply brought out
 .subckt skarn_afe_open inp inn outp outn fbp fbn bias_en clamp avdd avddcore avss dvdd dvss
-xlsbias bias_en en enb dvdd dvss avdd avss skarn_ls
-xlsclamp clamp clampa clampb dvdd dvss avdd avss skarn_ls
+xlsbias bias_en en enb dvdd avdd avss skarn_ls
+xlsclamp clamp clampa clampb dvdd avdd avss skarn_ls
 xbias vbp vbn vcp vcn vcm hold holdb en enb clampa avdd avss skarn_bias
 xcore inp inn outp outn fbp fbn vbp vbn vcp vcn vcm hold holdb clampa clampb avddcore avss skarn_core
 xpintie inp inn holdb avss skarn_pintie
@@ -20,6 +20,8 @@ xwvcn vcn avss cparasitic c=15f
 xwvcm vcm avss cparasitic c=15f
 xwen en avss cparasitic c=10f
 xwenb enb avss cparasitic c=10f
+xwclampa clampa avss cparasitic c=10f
+xwclampb clampb avss cparasitic c=10f
 xwhold hold avss cparasitic c=15f
 xwholdb holdb avss cparasitic c=15f
 .ends skarn_afe_open

@@ -28,8 +28,8 @@ icmfb 0 cm dc 0 ac 0
 .ends skarn_core_probe
 
 .subckt skarn_afe_probe inp inn outp outn fbp fbn bias_en clamp avdd avss dvdd dvss
-xlsbias bias_en en enb dvdd dvss avdd avss skarn_ls
-xlsclamp clamp clampa clampb dvdd dvss avdd avss skarn_ls
+xlsbias bias_en en enb dvdd avdd avss skarn_ls
+xlsclamp clamp clampa clampb dvdd avdd avss skarn_ls
 xbias vbp vbn vcp vcn vcm hold holdb en enb clampa avdd avss skarn_bias
 xcore inp inn outp outn fbp fbn vbp vbn vcp vcn vcm hold holdb clampa clampb avdd avss skarn_core_probe
 xpintie inp inn holdb avss skarn_pintie
@@ -40,6 +40,8 @@ xwvcn vcn avss cparasitic c=15f
 xwvcm vcm avss cparasitic c=15f
 xwen en avss cparasitic c=10f
 xwenb enb avss cparasitic c=10f
+xwclampa clampa avss cparasitic c=10f
+xwclampb clampb avss cparasitic c=10f
 xwhold hold avss cparasitic c=15f
 xwholdb holdb avss cparasitic c=15f
 .ends skarn_afe_probe

@@ -53,7 +53,7 @@ Pins
    * - dvdd, dvss
      - supply
      - 1.08 to 1.32 V
-     - logic supply and ground
+     - logic supply and ground; dvss is the same net as avss through the substrate
    * - inp, inn
      - analog in
      - avdd

@@ -299,7 +299,9 @@ Figures come from the sign-off run named in the README unless a row names anothe
        one substrate.
      - high
      - One ground net in skarn_ls and the macro.
-     - not built yet; listed in signoff/pending (drawn_blocks, macro).
+     - skarn_ls takes one ground (vss), which skarn_afe ties to avss, and its drawing matches
+       that schematic in LVS (``signoff run signoff/skarn_ls.toml``); the macro's two pins of
+       the one net are not built yet and are listed in signoff/pending (macro).
    * - P3
      - The light-load range with four times Rf loses 12 dB of loop gain and misses its
        20 MHz.

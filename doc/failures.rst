@@ -290,3 +290,24 @@ the diode of the bias core (xq1); the other five step runs and the earlier drawi
 The bench now runs with the 1 ns step limit of the channel, wake and supply-order benches in
 place of 2 ns, and the same run finishes with 0.823 V of highest Vce, 0.036 us of recovery and
 400 uA of drive (``signoff sim signoff/skarn.toml step --corner fast --at ifull=-200u``).
+
+Level shifter drawing: gate contact out of its pad, merged Via2 and a small Metal1 strip
+----------------------------------------------------------------------------------------
+
+The first drawing of skarn_ls failed the kit's DRC in three ways. On the input inverter's
+0.13 um nmos the gate pad's Metal1 began at the finger's edge, inside the 0.3 um poly head that
+a contact needs, so the contact stood 15 nm out of the pad (Cnt.h, M1.c, M1.c1). The pad now
+begins 0.05 um outside the head. Where an nmos pin and a pmos pin of one net sat 0.05 to 0.15 um
+apart across the tracks, their two Via2 squares on the track merged into one wider than the
+fixed 0.19 um (V2.a, eight places), so pins that close now share one landing. The keeper's
+0.3 um wide strip with one via pad was under the Metal1 area (M1.d) and has a pad of its own.
+The runs were ``signoff run signoff/skarn_ls.toml --only drc,lvs``, which matched in LVS from
+the first drawing.
+
+Level shifter bench: the power-up edge taken for the switching edge
+--------------------------------------------------------------------
+
+The first level_shift run at tt gave -975 ns from in falling to outb rising, because outb had
+already risen once with avdd during power-up and the measure took that crossing. Every
+output crossing is now counted only from 10 ns before its input edge (td), and the state after
+power-up is printed on its own (powerup_en_v).

@@ -251,3 +251,121 @@ schematics. Offset is the sigma of 20 mismatch samples with the fixed seeds of s
 Every row is met except the offset stretch target at fast, which is missed by 0.37 uA. The
 offset figure comes from the mismatch draws of each device in the extracted netlist, not from
 the placement. The centroids above remove gradients that these draws do not model.
+
+skarn_ls layout
+===============
+
+skarn_ls is drawn by layout/skarn_ls.py from the kit's PCells: the input inverter in sg13_lv
+devices on dvdd, the latch and its output drivers in sg13_hv devices on avdd, and the two
+cap_cmim power-up capacitors. The latch's two halves are mirrored about a vertical axis, the set
+side (nset, outb) on the left and the reset side (nreset, out) on the right. From the bottom up
+the cell holds the input inverter in its own NWell with its dvdd tap, the vss strap, the NMOS
+row, six Metal2 tracks, the PMOS row turned over so that its gates face the tracks, and the avdd
+strap. From the axis outwards each half holds the latch pull-down and pull-up, the first driver
+inverter and the output inverter, with the capacitors at the two ends. The keeper sits on the
+axis between the pull-downs. The input and its complement rise on Metal3 at equal distances
+either side of the axis.
+
+Every device has a twin of the same size at the mirrored place, except the pull-ups (xmp1 at
+1 um and xmp2 at 0.5 um, in the same column) and the keeper, and these sizes with the
+capacitors' bottom plates (xcup on avdd, xcdown on vss) are what tilts the latch at power-up.
+Each latch node has its track on its own half and crosses to the other half's pull-up gate on
+a track above (nset on the fifth track, nreset on the sixth), which is the one place where the
+wiring of the halves differs. In the extracted netlist nset carries 8.61 fF of wiring and
+nreset 8.21 fF, 2.02 fF of it between the two. The difference of 0.4 fF, 2 % of one power-up
+capacitor, is mostly xmp1's longer drain strip over its well, so it comes from the sizes too.
+
+The standard cells and every NMOS tap the one p substrate, so the cell has a single ground,
+vss, for the inverter and the latch. skarn_afe ties it to avss, and keeps dvss as a port of the
+same net so that the macro can give the chip two pins of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Edge
+   * - in
+     - Metal2
+     - left
+   * - out
+     - Metal2
+     - right
+   * - outb
+     - Metal2
+     - left
+   * - dvdd, vss, avdd
+     - Metal2 rails
+     - left, across the cell
+
+The drawing is DRC clean with the kit's deck and matches its schematic in LVS (17 devices and 6
+ports) in ``signoff run signoff/skarn_ls.toml``. It measures 39.26 um by 21.02 um, 825 um2
+(figure skarn_ls.area_um2).
+
+.. image:: skarn_ls_layout.png
+   :width: 300
+
+The halves are mirrored rather than interleaved, because the latch is tilted on purpose and its
+pull-downs overpower the pull-ups by far. The centroid distances printed by
+layout/skarn_ls.py are therefore only recorded:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Pair
+     - Distance (um)
+   * - latch_nmos
+     - nset-nreset
+     - 7.13
+   * - latch_pmos
+     - nset-nreset
+     - 7.28
+   * - capacitors
+     - nset-nreset
+     - 31.70
+
+Results on the extracted level shifter
+--------------------------------------
+
+The level_shift bench runs both level shifters of skarn_afe alone, each loaded with the gates
+of its lines in skarn_bias and skarn_core, the core's wiring of clamp and clampb, and the 10 fF
+line estimate of skarn_afe. Both supplies ramp together from zero in 50 ns with in low, in rises
+at 0.5 us and falls at 1 us. The figures below come from ``signoff run
+signoff/skarn_ls.toml`` on the extracted netlist. The delays are the longer of the two
+instances, from in at dvdd/2 to out or outb at avdd/2, and the current is the larger of the two
+instances in the high and the low state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - tt
+     - fast
+     - Limit
+   * - avdd current in either state (nA)
+     - 0.114
+     - 0.121
+     - 0.862
+     - at most 25
+   * - delay, in rising (ns)
+     - 4.03
+     - 2.61
+     - 2.28
+     - none
+   * - delay, in falling (ns)
+     - 2.62
+     - 1.89
+     - 1.63
+     - none
+   * - en after power-up with in low (V)
+     - 0.000
+     - 0.000
+     - 0.000
+     - none
+
+The row's limit gives each of the two level shifters a twentieth of the 0.5 uA power-down
+budget at fast that the architecture sets, and so holds the plan's "zero static current" to a
+figure. The delays are a few percent of the 50 ns clock period, so the three control lines still
+change within one cycle of the sequencer's edge, as the wake timing assumes.

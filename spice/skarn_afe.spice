@@ -1,9 +1,10 @@
 * skarn_afe
 .subckt skarn_afe inp inn outp outn bias_en clamp avdd avss dvdd dvss
 
-* control level shifters
-xlsbias bias_en en enb dvdd dvss avdd avss skarn_ls
-xlsclamp clamp clampa clampb dvdd dvss avdd avss skarn_ls
+* control level shifters, on avss: dvss is the same net through the substrate, and stays a port
+* so that the macro can give the chip two pins of it
+xlsbias bias_en en enb dvdd avdd avss skarn_ls
+xlsclamp clamp clampa clampb dvdd avdd avss skarn_ls
 
 xbias vbp vbn vcp vcn vcm hold holdb en enb clampa avdd avss skarn_bias
 
@@ -19,6 +20,8 @@ xwvcn vcn avss cparasitic c=15f
 xwvcm vcm avss cparasitic c=15f
 xwen en avss cparasitic c=10f
 xwenb enb avss cparasitic c=10f
+xwclampa clampa avss cparasitic c=10f
+xwclampb clampb avss cparasitic c=10f
 xwhold hold avss cparasitic c=15f
 xwholdb holdb avss cparasitic c=15f
 .ends skarn_afe

@@ -369,3 +369,9 @@ The row's limit gives each of the two level shifters a twentieth of the 0.5 uA p
 budget at fast that the architecture sets, and so holds the plan's "zero static current" to a
 figure. The delays are a few percent of the 50 ns clock period, so the three control lines still
 change within one cycle of the sequencer's edge, as the wake timing assumes.
+
+Outside CI, the ls_avdd_first bench of benches/outside_ci.toml ramps avdd alone, with dvdd and
+in held at zero, on the same loads (``signoff sim benches/outside_ci.toml ls_avdd_first --corner
+CORNER --at ramp=50n``, and ``ramp=10u``, extracted level shifter). Both level shifters came up
+with out low and outb at avdd at the three corners with either ramp. The highest out during a
+ramp was 0.36 V, on en at slow with the 50 ns ramp.

@@ -6,6 +6,8 @@ SEQ_BUILD := build/skarn_seq
 PYTHON_EXE ?= python3
 CORE_GDS  := build/gds/skarn_core.gds
 CORE_PEX  := build/pex/skarn_core.spice
+PINTIE_GDS := build/gds/skarn_pintie.gds
+PINTIE_PEX := build/extracted/skarn_pintie.spice
 
 .PHONY: all seq probes nodesets test channel model plots clean gds pex rules picture crossings supplies rejection inbuf flow coa twins
 
@@ -18,17 +20,26 @@ seq: $(SEQ_BUILD)/skarn_seq.spice
 probes: build/probes/channel.save.inc build/probes/afe.save.inc
 
 # the operating point of the skarn_afe benches is seeded from the settled start-up transient, on the
-# extracted core for the benches and on the schematic for the stability bench's own copy of the core;
-# the three corners run at once
-nodesets: build/nodeset.inc build/nodeset_schematic.inc
+# netlists that each bench simulates: the extracted core for the benches, the schematic core with the
+# extracted pin ties for the stability bench's own copy of the core, and the schematic for the open
+# loop outside CI; the three corners run at once
+nodesets: build/nodeset.inc build/nodeset_stability.inc build/nodeset_schematic.inc
 
-build/nodeset.inc: $(SPICE) $(CORE_PEX) benches/startup.sp benches/sources.inc scripts/nodesets.tcl
+build/nodeset.inc: $(SPICE) $(CORE_PEX) $(PINTIE_PEX) benches/startup.sp benches/sources.inc scripts/nodesets.tcl
 	pids=""; for corner in tt slow fast; do \
 	  signoff sim signoff/skarn.toml startup --corner $$corner --out build/nodesets/$$corner > build/nodesets.$$corner.log 2>&1 & \
 	  pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || exit 1; done
 	tclsh scripts/nodesets.tcl $(foreach corner,tt slow fast,build/nodesets/$(corner)/spec/startup/$(corner)/startup_nodes.ic) $@
+
+build/nodeset_stability.inc: $(SPICE) $(PINTIE_PEX) benches/startup.sp benches/sources.inc scripts/nodesets.tcl
+	pids=""; for corner in tt slow fast; do \
+	  signoff sim -D core_layout= -D core_extracted= signoff/skarn.toml startup --corner $$corner --out build/nodesets_stability/$$corner > build/nodesets_stability.$$corner.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || exit 1; done
+	tclsh scripts/nodesets.tcl $(foreach corner,tt slow fast,build/nodesets_stability/$(corner)/spec/startup/$(corner)/startup_nodes.ic) $@
 
 build/nodeset_schematic.inc: $(SPICE) benches/startup.sp benches/sources.inc scripts/nodesets.tcl
 	pids=""; for corner in tt slow fast; do \
@@ -38,8 +49,8 @@ build/nodeset_schematic.inc: $(SPICE) benches/startup.sp benches/sources.inc scr
 	for pid in $$pids; do wait $$pid || exit 1; done
 	tclsh scripts/nodesets.tcl $(foreach corner,tt slow fast,build/nodesets_schematic/$(corner)/spec/startup/$(corner)/startup_nodes.ic) $@
 
-# the drawn core as the channel's benches simulate it
-pex: $(CORE_PEX)
+# the drawn core and pin ties as the channel's benches simulate them
+pex: $(CORE_PEX) $(PINTIE_PEX)
 
 build/extracted/skarn_core.spice: $(CORE_GDS) $(SPICE)
 	signoff extract -D core_netlist= signoff/skarn_core.toml skarn_core
@@ -47,6 +58,9 @@ build/extracted/skarn_core.spice: $(CORE_GDS) $(SPICE)
 $(CORE_PEX): build/extracted/skarn_core.spice scripts/extracted_core.tcl
 	mkdir -p build/pex
 	tclsh scripts/extracted_core.tcl $< $@
+
+$(PINTIE_PEX): $(PINTIE_GDS) spice/skarn_pintie.spice
+	signoff extract signoff/skarn_pintie.toml skarn_pintie
 
 # the extracted core comes last, so that its flat devices and nets are the ones probed
 build/probes/channel.save.inc: $(SPICE) $(CORE_PEX) scripts/vce_probes.tcl
@@ -95,22 +109,28 @@ flow:
 inbuf:
 	tclsh spice/core/skarn_inbuf.tcl spice/core/skarn_inbuf.spice
 
-gds: $(CORE_GDS)
+gds: $(CORE_GDS) $(PINTIE_GDS)
 
 $(CORE_GDS): layout/skarn_core.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/skarn_core.py $@
 
-# the project's own measurement of LU.b and the wide-metal spacing rules on the drawn core
-rules: $(CORE_GDS)
+$(PINTIE_GDS): layout/skarn_pintie.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/skarn_pintie.py $@
+
+# the project's own measurement of LU.b and the wide-metal spacing rules on the drawn blocks
+rules: $(CORE_GDS) $(PINTIE_GDS)
 	$(PYTHON_EXE) layout/rules.py $(CORE_GDS) skarn_core --check
+	$(PYTHON_EXE) layout/rules.py $(PINTIE_GDS) skarn_pintie --check
 
 # wiring capacitance of the twin nets on the extracted core
 twins: $(CORE_PEX)
 	tclsh scripts/twin_nets.tcl $(CORE_PEX)
 
-picture: $(CORE_GDS)
+picture: $(CORE_GDS) $(PINTIE_GDS)
 	$(PYTHON_EXE) layout/picture.py $(CORE_GDS) doc/skarn_core_layout.png --width 500
+	$(PYTHON_EXE) layout/picture.py $(PINTIE_GDS) doc/skarn_pintie_layout.png --width 400
 
 # runs recorded outside CI (see doc/verification.rst): each block's shortest bench at the crossings of
 # the corners, and the channel with either supply order and with pin current during power-up

@@ -290,3 +290,26 @@ the diode of the bias core (xq1); the other five step runs and the earlier drawi
 The bench now runs with the 1 ns step limit of the channel, wake and supply-order benches in
 place of 2 ns, and the same run finishes with 0.823 V of highest Vce, 0.036 us of recovery and
 400 uA of drive (``signoff sim signoff/skarn.toml step --corner fast --at ifull=-200u``).
+
+Schematic nodesets on the extracted pin ties
+--------------------------------------------
+
+Once skarn_pintie was simulated as its extracted netlist, the stability bench stopped at tt with
+".nodeset syntax error" on v(xdut.xpintie.xccn.1). Its operating-point hints came from the
+startup bench on the schematic, whose pin ties hold inner nodes of the kit's devices under the
+schematic's instance names (xccn, xrgn), while the extracted netlist numbers its devices anew.
+The stability bench now takes its hints from the startup bench on the schematic core with the
+extracted pin ties (build/nodeset_stability.inc, made with the core's layout and extracted
+netlist emptied through the configuration's variables), which is the mix that the bench itself
+simulates. The open-loop bench outside CI, which runs wholly on the schematic, keeps the
+schematic's hints. The stability bench then gave 64.5 deg of loop phase margin and 57.9 deg for
+the common-mode and buffer loops at tt.
+
+Unequal eqgate coupling on the pin tracks
+-----------------------------------------
+
+In the first drawing of skarn_pintie the eqgate track lay beside the track on which inp crosses
+the axis, and inn crossed 1.2 um further away, so eqgate coupled 3.43 fF into inp and 2.38 fF
+into inn in the extracted netlist. eqgate falls from holdb to avss some 140 ns after the release,
+which made an unequal charge on the twin pins. The eqgate track now runs between the two
+crossing tracks, and the coupling is 3.16 fF and 3.30 fF.

@@ -1,5 +1,8 @@
-skarn_core layout
-=================
+Layout
+======
+
+skarn_core
+----------
 
 skarn_core is drawn by layout/skarn_core.py from the kit's PCells (npn13G2, sg13_hv_pmos and
 sg13_hv_nmos, rppd and rsil resistors, cap_cmim). The two halves of the amplifier are mirrored
@@ -21,7 +24,7 @@ The drawing is DRC clean with the kit's deck and matches its schematic in LVS (4
    :width: 300
 
 Area
-----
+~~~~
 
 The drawn core measures 248.6 um by 368.5 um, 91,612 um2 (figure skarn_core.area_um2 of
 ``signoff run signoff/skarn_core.toml``). The width fits the 250 um by 250 um floorplan
@@ -32,7 +35,7 @@ output stage added 2.4 um more. The attempts to reach the floorplan are recorded
 attempt 1", "attempt 2" and "attempt 3".
 
 Matching
---------
+~~~~~~~~
 
 Every matched group is placed about the axis or about its own centroid:
 
@@ -145,7 +148,7 @@ Centroid distances as printed by layout/skarn_core.py on the committed drawing:
      - recorded
 
 Twin nets
----------
+~~~~~~~~~
 
 The twins are mirror images except where a net crosses the axis or where the two tracks of a
 twin must take different heights. The pin tracks swap heights between the two pin rows, the
@@ -202,7 +205,7 @@ nominal netlist:
 The worst pair is a and an at 2.80 %, within the 3 % that the twins must hold.
 
 Results on the extracted core
------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The figures below come from ``signoff sim signoff/skarn.toml BENCH --corner CORNER`` on the
 extracted core of the drawing at commit 837f0c6, with skarn_bias, skarn_ls and skarn_pintie as
@@ -251,3 +254,195 @@ schematics. Offset is the sigma of 20 mismatch samples with the fixed seeds of s
 Every row is met except the offset stretch target at fast, which is missed by 0.37 uA. The
 offset figure comes from the mismatch draws of each device in the extracted netlist, not from
 the placement. The centroids above remove gradients that these draws do not model.
+
+skarn_pintie
+------------
+
+skarn_pintie is drawn by layout/skarn_pintie.py from the kit's PCells (sg13_hv_nmos and
+sg13_hv_pmos, rhigh, cap_cmim). The ties of inp on the left and of inn on the right are mirror
+images about a vertical axis, so each pin sees the same devices, neighbours and wiring. The
+bottom row holds, from the axis outwards, one half of the equalizer xmeq, the pin tie (xmtp,
+xmtn), the off switch (xmop, xmon) and the gate capacitor (xccp, xccn), above a substrate tie
+that runs the full width. The gate resistors (xrgp, xrgn) stand at the outer edges. The
+equalizer's timer is placed on the axis: the timer capacitor xctimer between xrtimer on the left
+and xreqg on the right, and the inverter (xmeqn, xmeqp) above it with a substrate tie of its
+own and an NWell on holdb.
+
+xmeq is drawn as two devices of eight 5 um fingers, one on each side of the axis. Each half has
+its sources on its own side's pin and its drains on the other pin, so each pin owns nine of the
+eighteen diffusion strips, and LVS merges the halves into the schematic's one device of 80 um.
+The rhigh resistors are folded, the gate resistors into six stripes (l = 24.4 um, b = 5) and
+the two 1 MOhm resistors into sixteen (l = 22.36 um, b = 15). The schematic carries the same l
+and b, which the kit's model turns into effective lengths within 0.2 % of the straight 150 um
+and 368 um. The schematic's estimated wire loads on gatep, gaten and eqgate are removed, since
+the extracted netlist holds the drawn wiring.
+
+Metal1 joins the devices, Metal2 carries the horizontal tracks on a 0.6 um pitch and Metal3 the
+vertical ties and trunks. Each pin has its own track below the device row. The drains of each
+equalizer half cross to the other side between the device row and the resistors, on two tracks
+with the eqgate track between them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - inp
+     - Metal3
+     - bottom edge, 0.75 um left of the axis
+   * - inn
+     - Metal3
+     - bottom edge, 0.75 um right of the axis
+   * - holdb
+     - Metal3
+     - top edge, 1.0 um left of the axis
+   * - avss
+     - Metal2
+     - substrate tie rail along the bottom edge
+
+The drawing is DRC clean with the kit's deck and matches its schematic in LVS (14 devices and 4
+ports), with no LU.b or wide-metal violation in ``make rules``. The picture below is written by
+``make picture`` through layout/picture.py.
+
+.. image:: skarn_pintie_layout.png
+   :width: 300
+
+Area
+~~~~
+
+The pin ties measure 56.2 um by 41.7 um, 2,342 um2 (figure skarn_pintie.area_um2 of ``signoff
+run signoff/skarn_pintie.toml``). They fit beside the input pins in the column of at most 100 um
+that the floorplan of the plan (section "Macro") leaves beside the core.
+
+Matching and twin nets
+~~~~~~~~~~~~~~~~~~~~~~
+
+Every pair of the two pins is mirrored about the axis, so its centroid distance is twice its
+distance from the axis and is only recorded. As printed by layout/skarn_pintie.py:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Pair
+     - Distance (um)
+   * - ties
+     - p-n
+     - 23.62
+   * - gate_resistors
+     - p-n
+     - 47.90
+   * - gate_caps
+     - p-n
+     - 46.50
+   * - offs
+     - p-n
+     - 33.18
+   * - equalizer
+     - p-n
+     - 8.14
+
+Wiring capacitance of the twins in the netlist that ``signoff run signoff/skarn_pintie.toml``
+extracts, summed as ``make twins`` sums the core's:
+
+.. list-table::
+   :header-rows: 1
+
+   * - p net
+     - n net
+     - Sum
+     - p (fF)
+     - n (fF)
+     - Difference (%)
+   * - inp
+     - inn
+     - total
+     - 19.06
+     - 19.59
+     - -2.76
+   * - gatep
+     - gaten
+     - total
+     - 10.54
+     - 10.53
+     - +0.08
+   * - inp:eqgate
+     - inn:eqgate
+     - coupling
+     - 3.16
+     - 3.30
+     - -4.20
+
+The pins differ by 0.53 fF, within the 3 % that the twins must hold. The difference comes from
+the crossing of the equalizer's drains, where the inn track lies 1.2 um higher than the inp
+track and its ties are longer. Against the 84 fF of each pin in the core and the source's 2 pF
+it is negligible, and the eqgate coupling that switches at the release differs by 0.14 fF.
+
+Results
+~~~~~~~
+
+The configuration's own row is the highest pin voltage of the pin ties alone (benches/pintie.sp)
+with holdb low, as with avdd absent, while 200 uA rises in 50 ns into each pin through the
+source's 50 kOhm and 2 pF. With avdd absent the pin is the collector of the input buffer's q2,
+whose emitter sits near avss, so the pin must stay under the 1.5 V that any npn13G2 may see.
+The bench also prints the current that the running pin ties draw from each pin held at vcm
+(1.16 V) with holdb at avdd. Figures of ``signoff run signoff/skarn_pintie.toml`` on the
+extracted pin ties:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - tt
+     - fast
+     - Limit
+   * - Highest pin voltage, held (V)
+     - 1.174
+     - 1.053
+     - 0.902
+     - at most 1.5
+   * - Pin current when running (uA)
+     - 1.64
+     - 2.38
+     - 3.79
+     - none
+
+With the extracted pin ties in skarn_afe (``signoff sim signoff/skarn.toml BENCH --corner
+CORNER``, extracted core and pin ties), the rows that the pin ties bear on are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Extracted pin ties
+     - Schematic pin ties, ee35da1
+     - Limit
+   * - release_excursion, +400 / -400 uA (mV)
+     - slow
+     - 51.5 / 57.0
+     - 57.0 (worst)
+     - at most 80
+   * - release_excursion, +400 / -400 uA (mV)
+     - tt
+     - 41.8 / 46.7
+     - 46.7 (worst)
+     - at most 80
+   * - powerup_vce (V)
+     - slow
+     - 1.184
+     - 1.162
+     - at most 1.5
+   * - off_pin (mV)
+     - tt
+     - 28.4
+     - 28.4
+     - at most 50
+
+The power-up case rises by 22 mV because the drawn gate nodes carry more capacitance to quiet
+nodes than the 3 fF that the schematic estimated (7.2 fF to avss and 0.8 fF to holdb, which is
+low while avdd is absent), so the tie's gate follows a fast pin more slowly. The pins reach
+1.193 V in that run. With the pin ties simulated as their schematic, which now carries no wire
+loads, the same bench gives 1.135 V.

@@ -7,8 +7,8 @@
 * it near one threshold, and the running bias holds them off
 xmtp inp gatep avss avss sg13_hv_nmos w=24u l=0.45u ng=4 as=3.6p ad=3.6p ps=25.8u pd=25.8u     $ 200 uA at about 0.4 V of overdrive, pin near 1.1 V at slow
 xmtn inn gaten avss avss sg13_hv_nmos w=24u l=0.45u ng=4 as=3.6p ad=3.6p ps=25.8u pd=25.8u     $ same as xmtp
-xrgp inp gatep avss rhigh w=0.5u l=150u                                                          $ 408 kohm, 2.9 uA of common-mode pin current when running
-xrgn inn gaten avss rhigh w=0.5u l=150u                                                          $ same as xrgp
+xrgp inp gatep avss rhigh w=0.5u l=24.4u b=5                                                    $ 408 kohm in six stripes, 2.9 uA of common-mode pin current when running
+xrgn inn gaten avss rhigh w=0.5u l=24.4u b=5                                                    $ same as xrgp
 xccp inp gatep cap_cmim w=6.5u l=6.5u                                                            $ 40 fF, lets the gate follow a fast pin, since 408 kohm on the gate alone lagged a 50 ns ramp
 xccn inn gaten cap_cmim w=6.5u l=6.5u                                                            $ same as xccp
 xmop gatep holdb avss avss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u        $ off switch, only the resistor's current
@@ -21,12 +21,7 @@ xmon gaten holdb avss avss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u
 xmeq inp eqgate inn avss sg13_hv_nmos w=80u l=0.45u ng=16 as=12p ad=12p ps=84.8u pd=84.8u     $ about 150 ohm with its gate at holdb and the pins low
 xmeqp eqgate timer holdb holdb sg13_hv_pmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ inverter on holdb, so nothing is drawn when off or settled
 xmeqn eqgate timer avss avss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u    $ holds the equalizer off once the timer is up
-xrtimer holdb timer avss rhigh w=0.5u l=368u                                                     $ 1.0 Mohm, with xctimer about 140 ns of equalizing at every corner
+xrtimer holdb timer avss rhigh w=0.5u l=22.36u b=15                                              $ 1.0 Mohm in sixteen stripes, with xctimer about 140 ns of equalizing at every corner
 xctimer timer avss cap_cmim w=11.5u l=11.5u                                                      $ 0.2 pF
-xreqg eqgate avss avss rhigh w=0.5u l=368u                                                       $ keeps the gate at avss while holdb is low
-
-* wire loads
-xwgp gatep avss cparasitic c=3f
-xwgn gaten avss cparasitic c=3f
-xweq eqgate avss cparasitic c=5f
+xreqg eqgate avss avss rhigh w=0.5u l=22.36u b=15                                                $ keeps the gate at avss while holdb is low
 .ends skarn_pintie

@@ -8,6 +8,8 @@ CORE_GDS  := build/gds/skarn_core.gds
 CORE_PEX  := build/pex/skarn_core.spice
 LS_GDS    := build/gds/skarn_ls.gds
 LS_PEX    := build/pex/skarn_ls.spice
+PINTIE_GDS := build/gds/skarn_pintie.gds
+PINTIE_PEX := build/extracted/skarn_pintie.spice
 
 .PHONY: all seq probes nodesets test channel model plots clean gds pex rules picture crossings supplies rejection inbuf flow coa twins model-speed
 
@@ -20,17 +22,26 @@ seq: $(SEQ_BUILD)/skarn_seq.spice
 probes: build/probes/channel.save.inc build/probes/afe.save.inc
 
 # the operating point of the skarn_afe benches is seeded from the settled start-up transient, on the
-# extracted core for the benches and on the schematic for the stability bench's own copy of the core;
-# the three corners run at once
-nodesets: build/nodeset.inc build/nodeset_schematic.inc
+# netlists that each bench simulates: the extracted core for the benches, the schematic core with the
+# extracted pin ties for the stability bench's own copy of the core, and the schematic for the open
+# loop outside CI; the three corners run at once
+nodesets: build/nodeset.inc build/nodeset_stability.inc build/nodeset_schematic.inc
 
-build/nodeset.inc: $(SPICE) $(CORE_PEX) $(LS_PEX) benches/startup.sp benches/sources.inc scripts/nodesets.tcl
+build/nodeset.inc: $(SPICE) $(CORE_PEX) $(LS_PEX) $(PINTIE_PEX) benches/startup.sp benches/sources.inc scripts/nodesets.tcl
 	pids=""; for corner in tt slow fast; do \
 	  signoff sim signoff/skarn.toml startup --corner $$corner --out build/nodesets/$$corner > build/nodesets.$$corner.log 2>&1 & \
 	  pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || exit 1; done
 	tclsh scripts/nodesets.tcl $(foreach corner,tt slow fast,build/nodesets/$(corner)/spec/startup/$(corner)/startup_nodes.ic) $@
+
+build/nodeset_stability.inc: $(SPICE) $(LS_PEX) $(PINTIE_PEX) benches/startup.sp benches/sources.inc scripts/nodesets.tcl
+	pids=""; for corner in tt slow fast; do \
+	  signoff sim -D core_layout= -D core_extracted= signoff/skarn.toml startup --corner $$corner --out build/nodesets_stability/$$corner > build/nodesets_stability.$$corner.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || exit 1; done
+	tclsh scripts/nodesets.tcl $(foreach corner,tt slow fast,build/nodesets_stability/$(corner)/spec/startup/$(corner)/startup_nodes.ic) $@
 
 build/nodeset_schematic.inc: $(SPICE) benches/startup.sp benches/sources.inc scripts/nodesets.tcl
 	pids=""; for corner in tt slow fast; do \
@@ -41,7 +52,7 @@ build/nodeset_schematic.inc: $(SPICE) benches/startup.sp benches/sources.inc scr
 	tclsh scripts/nodesets.tcl $(foreach corner,tt slow fast,build/nodesets_schematic/$(corner)/spec/startup/$(corner)/startup_nodes.ic) $@
 
 # the drawn blocks as the channel's benches simulate them
-pex: $(CORE_PEX) $(LS_PEX)
+pex: $(CORE_PEX) $(LS_PEX) $(PINTIE_PEX)
 
 build/extracted/skarn_core.spice: $(CORE_GDS) $(SPICE)
 	signoff extract -D core_netlist= signoff/skarn_core.toml skarn_core
@@ -57,6 +68,9 @@ build/extracted/skarn_ls.spice: $(LS_GDS) spice/skarn_ls.spice
 $(LS_PEX): build/extracted/skarn_ls.spice
 	mkdir -p build/pex
 	cp $< $@
+
+$(PINTIE_PEX): $(PINTIE_GDS) spice/skarn_pintie.spice
+	signoff extract signoff/skarn_pintie.toml skarn_pintie
 
 # the extracted core comes last, so that its flat devices and nets are the ones probed
 build/probes/channel.save.inc: $(SPICE) $(CORE_PEX) scripts/vce_probes.tcl
@@ -105,7 +119,7 @@ flow:
 inbuf:
 	tclsh spice/core/skarn_inbuf.tcl spice/core/skarn_inbuf.spice
 
-gds: $(CORE_GDS) $(LS_GDS)
+gds: $(CORE_GDS) $(LS_GDS) $(PINTIE_GDS)
 
 $(CORE_GDS): layout/skarn_core.py
 	mkdir -p build/gds
@@ -115,17 +129,23 @@ $(LS_GDS): layout/skarn_ls.py layout/centroid.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/skarn_ls.py $@
 
-# the project's own measurement of LU.b and the wide-metal spacing rules on the drawn core
-rules: $(CORE_GDS)
+$(PINTIE_GDS): layout/skarn_pintie.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/skarn_pintie.py $@
+
+# the project's own measurement of LU.b and the wide-metal spacing rules on the drawn blocks
+rules: $(CORE_GDS) $(PINTIE_GDS)
 	$(PYTHON_EXE) layout/rules.py $(CORE_GDS) skarn_core --check
+	$(PYTHON_EXE) layout/rules.py $(PINTIE_GDS) skarn_pintie --check
 
 # wiring capacitance of the twin nets on the extracted core
 twins: $(CORE_PEX)
 	tclsh scripts/twin_nets.tcl $(CORE_PEX)
 
-picture: $(CORE_GDS) $(LS_GDS)
+picture: $(CORE_GDS) $(LS_GDS) $(PINTIE_GDS)
 	$(PYTHON_EXE) layout/picture.py $(CORE_GDS) doc/skarn_core_layout.png --width 500
 	$(PYTHON_EXE) layout/picture.py $(LS_GDS) doc/skarn_ls_layout.png --width 500
+	$(PYTHON_EXE) layout/picture.py $(PINTIE_GDS) doc/skarn_pintie_layout.png --width 400
 
 # runs recorded outside CI (see doc/verification.rst): each block's shortest bench at the crossings of
 # the corners, and the channel with either supply order and with pin current during power-up

@@ -311,3 +311,26 @@ The first level_shift run at tt gave -975 ns from in falling to outb rising, bec
 already risen once with avdd during power-up and the measure took that crossing. Every
 output crossing is now counted only from 10 ns before its input edge (td), and the state after
 power-up is printed on its own (powerup_en_v).
+
+Schematic nodesets on the extracted pin ties
+--------------------------------------------
+
+Once skarn_pintie was simulated as its extracted netlist, the stability bench stopped at tt with
+".nodeset syntax error" on v(xdut.xpintie.xccn.1). Its operating-point hints came from the
+startup bench on the schematic, whose pin ties hold inner nodes of the kit's devices under the
+schematic's instance names (xccn, xrgn), while the extracted netlist numbers its devices anew.
+The stability bench now takes its hints from the startup bench on the schematic core with the
+extracted pin ties (build/nodeset_stability.inc, made with the core's layout and extracted
+netlist emptied through the configuration's variables), which is the mix that the bench itself
+simulates. The open-loop bench outside CI, which runs wholly on the schematic, keeps the
+schematic's hints. The stability bench then gave 64.5 deg of loop phase margin and 57.9 deg for
+the common-mode and buffer loops at tt.
+
+Unequal eqgate coupling on the pin tracks
+-----------------------------------------
+
+In the first drawing of skarn_pintie the eqgate track lay beside the track on which inp crosses
+the axis, and inn crossed 1.2 um further away, so eqgate coupled 3.43 fF into inp and 2.38 fF
+into inn in the extracted netlist. eqgate falls from holdb to avss some 140 ns after the release,
+which made an unequal charge on the twin pins. The eqgate track now runs between the two
+crossing tracks, and the coupling is 3.16 fF and 3.30 fF.

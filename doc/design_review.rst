@@ -240,12 +240,20 @@ Figures come from the sign-off run named in the README unless a row names anothe
        0.97 ns at slow, tt and fast.
      - high
      - A delay from the same ac run's phase, with comparisons on inputs that no fit uses.
-     - not built yet; listed in signoff/pending (model_delay_and_distortion).
+     - The loop's delay fitted inside the loop with wu and wp, in magnitude and phase over the
+       ac run (1.95, 1.36 and 1.03 ns at slow, tt and fast). Model bench at commit 5dea1e8:
+       bandwidth within 1.20, 0.95 and 0.69 % (the fit's residual); 5 MHz sine within 2.22,
+       0.33 and 0.20 % (model_sine_error, at most 3 %); +-100 uA steps within 9.82, 9.33 and
+       5.09 % (model_step_error, at most 3 %, out of reach after three recorded attempts and
+       listed in signoff/pending).
    * - E6
      - The model's static cubic predicts a THD 22 to 32 dB better than the transistors'.
      - medium
      - The third-order term inside the loop, fitted at 1 MHz and compared at 2 MHz.
-     - not built yet; listed in signoff/pending (model_delay_and_distortion).
+     - A cubic on the loop's error, fitted to the transistors' third harmonic at 1 MHz
+       (-87.4, -97.6 and -104.6 dB). Model bench at commit 5dea1e8: the 2 MHz third harmonic
+       within 3.36, 2.36 and 5.74 dB of the transistors' (-65.6, -81.8 and -92.5 dB) at slow,
+       tt and fast (model_hd3_error, at most 6 dB).
    * - E7
      - The benches simulate Yosys's gate netlist (63 cells), not the flow's routed one (88
        cells with 21 hold buffers).
@@ -288,7 +296,10 @@ Figures come from the sign-off run named in the README unless a row names anothe
      - The model integrates at a fixed 10 ps step, only some 45 times faster than ngspice.
      - medium
      - Exact discretisation of the linear part for a step of about 1 ns.
-     - not built yet; listed in signoff/pending (model_speed).
+     - The loop steps at its delay divided into whole steps of at most 1 ns, updated in
+       closed form. ``make model-speed`` at commit 5dea1e8: 75.6 simulated us per second
+       against the transistors' 0.053, 1,414 times (verification record, section "Model
+       speed").
    * - P1
      - The macro's 360 um x 420 um cannot hold the core beside the sequencer's 140 um die.
      - high

@@ -8,7 +8,7 @@ commands are the Makefile targets ``crossings``, ``supplies`` and ``rejection``,
 ``signoff sim benches/outside_ci.toml BENCH --corner CORNER`` for each case. The crossings ran
 on the matched buffer (commit da583c1). The supply-order runs were made at commit 669bde6, on
 the extracted core of the common-centroid drawing with the pin equalizer and six settling
-cycles. The last section gives the run time of CI.
+cycles. The last sections give the model's speed and the run time of CI.
 
 Crossings of the corners
 ------------------------
@@ -195,6 +195,18 @@ Open-loop amplifier and supply rejection
 
 The runs of ``make coa`` and ``make rejection`` are recorded with their commands and figures in
 the datasheet, in its sections "Comparison with the published COA" and "Supply rejection".
+
+Model speed
+-----------
+
+``make model-speed`` (the bench model_speed of benches/outside_ci.toml at tt) fits the model at
+the corner, then runs the transistors (skarn_afe with the extracted core, level shifters and pin
+ties, in ngspice on one thread) and the model (in Icarus) on the same full-scale 1 MHz sine. The
+transistors took 37.4 s for 2 us, 0.053 simulated us per second. The model took 0.051 s for the
+same 2 us, whose record lies within 0.045 % of the transistors' peak of theirs, and 26.5 s for
+2 ms of the same sine writing one point in a thousand, 75.6 us per second: 1,414 times the
+transistors' rate. The run was made at commit 5dea1e8; both times are wall times on this machine
+with other runs going on beside them.
 
 CI run time
 -----------

@@ -126,26 +126,43 @@ en, clk and rst_n act as on the transistors: the outputs stay clamped together i
 WAKE, the output common mode rises after the release, and READY follows the sequencer. In the
 loop the differential output follows
 
-    target = -Rm (Iin + a3 Iin^3)
-    du/dt  = wu (target - vod),   |u - vod| <= windup
+    target  = -Rm (Iin + a3 Iin^3)
+    e       = target - vod
+    du/dt   = wu g(e(t - delay)),   g(e) = e - b3 e^3,   |u - vod| <= windup
     dvod/dt = clip(wp (u - vod), +-slew)
 
-which gives two poles with w0^2 = wu wp and Q = sqrt(wu / wp). The slew is a clipped current
-into the output's integrator and the windup bound stands for node a, whose swing the
-anti-parallel diodes limit; the windup is fitted to the transistors' overshoot. The model
+The integrator u stands for node a, whose swing the anti-parallel diodes limit (the windup
+bound), wp for the output stage, and the delay for the poles of the input buffer and mirrors
+beyond them, all inside the loop, where in a current-mode loop the delay is a stability term.
+The cubic b3 sits on the loop's error, so the distortion grows as the loop gain falls; beyond
+the knee where the cubic would turn the drive round it stops growing. The linear part is
+exact for each step: the loop steps at the delay divided into whole steps of at most 1 ns, so
+the delayed error is always one already stored, and the integrator and the output pole are
+updated in closed form for an error that is linear across the step. Only where the output
+slews or node a winds up is the step split into fifty and integrated with the clips. The model
 runs in Icarus Verilog 13, because the sequencer's testbench around it runs there too, so one
 simulator covers the RTL, the gate netlist and the analog behaviour.
 
 Its parameters are never typed in. The command bench `model` (benches/model.tcl) simulates
-skarn_afe with the extracted core at the corner it is run at, through ngspice: the transfer
-curve (cubic fit over +-400 uA), the ac response (two poles fitted to the magnitude up to 1.25
-times the -3 dB point), a full-scale step (slew and overshoot) and a wake (vcm settling and the
-output common mode's time constants). It writes skarn_channel.params, runs the model with it
-in Icarus and prints the model's own bandwidth, THD and step beside the transistors'.
+skarn_afe with the extracted core at the corner it is run at, through ngspice, and fits the
+model to some of the records: the transfer curve (Rm and a3, a cubic over +-400 uA), the ac
+response (two poles fitted to the magnitude up to 1.25 times the -3 dB point, the excess phase
+that they leave as a delay, and from these wu, wp and the loop's delay fitted in magnitude and
+phase by a simplex search over the same range), a full-scale step (slew, then the windup
+fitted to the overshoot), a full-scale 1 MHz sine (b3 fitted to its third harmonic) and a wake
+(vcm settling and the output common mode's time constants). It writes skarn_channel.params and
+runs the model with it in Icarus. The row model_bandwidth compares the model's own -3 dB point
+with the transistors', which is the residual of the fit to that same ac run, not a prediction.
+The comparisons are the records that no fit uses: steps of +100 and -100 uA with 2 ns edges
+(model_step_error), a 5 MHz sine of 200 uA peak (model_sine_error), each the largest difference
+of the model's vod from the transistors' in per cent of the transistors' peak, and the third
+harmonic of a full-scale sine at 2 MHz (model_hd3_error). `make model-speed` times the model and
+the transistors on the same record (verification record, section "Model speed").
 
-The command bench `logic` (benches/logic.tcl) runs the model bench's extraction at the typical
-corner again (about two minutes of one core, because signoff gives no order between benches
-and the model's parameters must come from a run) and then, in Icarus, the self-checking sequencer testbench on the RTL and on the gate
+The command bench `logic` (benches/logic.tcl) runs the model bench's fit at the typical corner
+again (`tclsh benches/model.tcl fit`, the transistor runs that the fit needs without the
+comparisons, because signoff gives no order between benches and the model's parameters must
+come from a run) and then, in Icarus, the self-checking sequencer testbench on the RTL and on the gate
 netlist of `make seq`: en edges at every phase of the clock, en dropped in every cycle of WAKE
 and SETTLE, en pulses too short to be seen and just long enough, reset in mid-sequence, outputs
 that change only on a clock edge and never glitch, and, with the model around the RTL, READY

@@ -37,16 +37,17 @@ module skarn_channel_model #(
   localparam int  SUBSTEPS = 50;
   localparam real KNEE = B3 > 0.0 ? 1.0 / (3.0 * B3) : 0.0;
 
-  // the loop is linear while the output stage's drive stays under the slew and node a under its
-  // windup bound, here as a bound on the square of u - vod
-  localparam real LINEAR = SLEW / WP < WINDUP ? (SLEW / WP) ** 2 : WINDUP ** 2;
+  // the output stage's pair steers as a tanh of u - vod, which the step takes as a constant
+  // correction to the linear update while the pair is at most half steered and node a is inside
+  // its windup bound, here as a bound on the square of u - vod
+  localparam real LINEAR = SLEW / (2.0 * WP) < WINDUP ? (SLEW / (2.0 * WP)) ** 2 : WINDUP ** 2;
 
   logic bias_en, clamp;
   logic powered, held;
   real  t_bias;
   real  drives [0:DEPTH-1];
   int   newest;
-  real  target, d0, d1, u, vod, u_next, vod_next, vcm;
+  real  target, d0, d1, steer, u, vod, u_next, vod_next, vcm;
   real  decay, c_u, c_d0, c_d1, rise, fall;
 
   skarn_seq sequencer (
@@ -83,6 +84,7 @@ module skarn_channel_model #(
     // over a step h with the drive of the delayed error linear from d0 to d1, u gains
     // WU h (d0 + d1) / 2 and vod, a first-order lag of u, gains exactly
     // vod1 = decay vod0 + (1 - decay) u0 + WU d0 c_d0 + WU (d1 - d0) c_d1
+    // to which the pair's departure from its linear drive adds (1 - decay) / WP of itself
     decay = $exp(-WP * H);
     c_u = 1.0 - decay;
     c_d0 = H - c_u / WP;
@@ -112,7 +114,7 @@ module skarn_channel_model #(
     held = !powered || clamp !== 1'b0 || t_bias < T_BIAS;
 
     // loop
-    // where the output slews or node a winds up, the step is split and integrated with the clips
+    // where the pair steers hard or node a winds up, the step is split and integrated in full
     target = feedback(inp - inn);
     if (held) begin
       u = 0.0;
@@ -121,7 +123,8 @@ module skarn_channel_model #(
       d0 = drives[(newest - LAG + DEPTH) % DEPTH];
       d1 = drives[(newest - LAG + 1 + DEPTH) % DEPTH];
       u_next = u + WU * H * (d0 + d1) / 2.0;
-      vod_next = decay * vod + c_u * u + WU * d0 * c_d0 + WU * (d1 - d0) * c_d1;
+      steer = SLEW * $tanh(WP * (u - vod) / SLEW) - WP * (u - vod);
+      vod_next = decay * vod + c_u * u + WU * d0 * c_d0 + WU * (d1 - d0) * c_d1 + c_u * steer / WP;
       if ((u - vod) * (u - vod) < LINEAR && (u_next - vod_next) * (u_next - vod_next) < LINEAR) begin
         u = u_next;
         vod = vod_next;
@@ -129,7 +132,7 @@ module skarn_channel_model #(
         for (int k = 0; k < SUBSTEPS; k++) begin
           u = u + H / SUBSTEPS * WU * (d0 + (d1 - d0) * k / SUBSTEPS);
           u = vod + clip(u - vod, WINDUP);
-          vod = vod + H / SUBSTEPS * clip(WP * (u - vod), SLEW);
+          vod = vod + H / SUBSTEPS * SLEW * $tanh(WP * (u - vod) / SLEW);
         end
       end
     end

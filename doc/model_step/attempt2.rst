@@ -11,4 +11,5 @@ and 5.09 % at slow, tt and fast, with the sine within 2.22, 0.33 and 0.20 %, the
 harmonic within 3.36, 2.36 and 5.74 dB and the bandwidth within 1.20, 0.95 and 0.69 %. The
 full-scale step now follows the transistors within a few per cent, but the quarter-scale step
 still rises at the full-scale slew (27.3 V/us at tt) where the transistors rise at 24.2 V/us,
-and overshoots to 0.208 V against their 0.230 V. This model is the one kept.
+and overshoots to 0.208 V against their 0.230 V. Attempt 4 keeps this loop and changes the
+output stage.

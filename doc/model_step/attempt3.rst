@@ -17,10 +17,8 @@ working copies that were not committed:
   quarter step's 24.5 V/us: step error 16.6 % at tt, and a 1 MHz third harmonic of -81 dB
   against the transistors' -97.6 dB.
 
-The transistors are linear at 1 MHz because the core's nested Miller loop (the outer capacitor
-from node a, the inner from node b) has two integrators below its inner crossover, which cuts
-the pair's distortion far more than one integrator does, while the pair itself saturates
-softly. A model with one integrator and one saturating stage holds the small-signal linearity
-or the soft steering, not both. Holding both needs node a as a third state with the outer
-Miller loop around the pair, fitted to the ac run with its zero; that model is not built, and
-the row stays open with attempt 2's figures.
+The third form came nearest the quarter step's slope but added far too much distortion,
+because there the tanh sat ahead of the loop's integrator, where only one integrator's gain
+cuts it. The transistors are linear at 1 MHz because the core's nested Miller loop (the outer
+capacitor from node a, the inner from node b) has the pair inside its inner loop, whose gain
+cuts the pair's distortion much further. Attempt 4 puts the tanh there.

@@ -129,17 +129,20 @@ loop the differential output follows
     target  = -Rm (Iin + a3 Iin^3)
     e       = target - vod
     du/dt   = wu g(e(t - delay)),   g(e) = e - b3 e^3,   |u - vod| <= windup
-    dvod/dt = clip(wp (u - vod), +-slew)
+    dvod/dt = slew tanh(wp (u - vod) / slew)
 
 The integrator u stands for node a, whose swing the anti-parallel diodes limit (the windup
-bound), wp for the output stage, and the delay for the poles of the input buffer and mirrors
-beyond them, all inside the loop, where in a current-mode loop the delay is a stability term.
+bound), u - vod for the drive of the first gain stage's pair, whose tail current into the inner
+Miller capacitors sets the slew, wp for the inner loop, and the delay for the poles of the input
+buffer and mirrors beyond them, all inside the loop, where in a current-mode loop the delay is a
+stability term.
 The cubic b3 sits on the loop's error, so the distortion grows as the loop gain falls; beyond
 the knee where the cubic would turn the drive round it stops growing. The linear part is
 exact for each step: the loop steps at the delay divided into whole steps of at most 1 ns, so
 the delayed error is always one already stored, and the integrator and the output pole are
-updated in closed form for an error that is linear across the step. Only where the output
-slews or node a winds up is the step split into fifty and integrated with the clips. The model
+updated in closed form for an error that is linear across the step, with the pair's departure
+from its linear drive added as a constant over the step. Only where the pair is more than half
+steered or node a winds up is the step split into fifty and integrated in full. The model
 runs in Icarus Verilog 13, because the sequencer's testbench around it runs there too, so one
 simulator covers the RTL, the gate netlist and the analog behaviour.
 

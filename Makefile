@@ -134,8 +134,9 @@ $(PINTIE_GDS): layout/skarn_pintie.py
 	$(PYTHON_EXE) layout/skarn_pintie.py $@
 
 # the project's own measurement of LU.b and the wide-metal spacing rules on the drawn blocks
-rules: $(CORE_GDS) $(PINTIE_GDS)
+rules: $(CORE_GDS) $(LS_GDS) $(PINTIE_GDS)
 	$(PYTHON_EXE) layout/rules.py $(CORE_GDS) skarn_core --check
+	$(PYTHON_EXE) layout/rules.py $(LS_GDS) skarn_ls --check
 	$(PYTHON_EXE) layout/rules.py $(PINTIE_GDS) skarn_pintie --check
 
 # wiring capacitance of the twin nets on the extracted core

@@ -12,11 +12,39 @@ xmp1 q1top vbp avdd avdd sg13_hv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd
 xmp2 vbp vbp avdd avdd sg13_hv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u                $ Iu reference size, sets vbp
 xmsw1 q1drop enb q1top avdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u           $ matches xmsw2
 xmsw2 q2drop enb vbp avdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u             $ under 70 mV across it at Iu
-xrd1 q1drop base avss rppd w=0.5u l=154u                                                            $ matches xrd2, evens out the vsd of xmp1 and xmp2
-xrd2 q2drop collector avss rppd w=0.5u l=154u                                                       $ 80 kohm, its ptat drop tracks vbp and leaves xq2 vce near 0.7 V
-xq1 base base avss avss npn13G2 Nx=1 selft=0                                                                $ unit emitter
-xq2 collector base emitter avss npn13G2 Nx=8 selft=0                                                        $ area ratio 8, ln(8)*vt across xr1
-xr1 emitter avss avss rppd w=1u l=21.2u                                                             $ 5.4 kohm for Iu = 10 uA at typical
+* xrd1 and xrd2 are eight interleaved segments each, 80 kohm with their heads, so one
+* matches the other and evens out the vsd of xmp1 and xmp2
+xrd1a q1drop rd1_1 avss rppd w=0.5u l=19.01u
+xrd1b rd1_1 rd1_2 avss rppd w=0.5u l=19.01u
+xrd1c rd1_2 rd1_3 avss rppd w=0.5u l=19.01u
+xrd1d rd1_3 rd1_4 avss rppd w=0.5u l=19.01u
+xrd1e rd1_4 rd1_5 avss rppd w=0.5u l=19.01u
+xrd1f rd1_5 rd1_6 avss rppd w=0.5u l=19.01u
+xrd1g rd1_6 rd1_7 avss rppd w=0.5u l=19.01u
+xrd1h rd1_7 base avss rppd w=0.5u l=19.01u
+xrd2a q2drop rd2_1 avss rppd w=0.5u l=19.01u
+xrd2b rd2_1 rd2_2 avss rppd w=0.5u l=19.01u
+xrd2c rd2_2 rd2_3 avss rppd w=0.5u l=19.01u
+xrd2d rd2_3 rd2_4 avss rppd w=0.5u l=19.01u
+xrd2e rd2_4 rd2_5 avss rppd w=0.5u l=19.01u
+xrd2f rd2_5 rd2_6 avss rppd w=0.5u l=19.01u
+xrd2g rd2_6 rd2_7 avss rppd w=0.5u l=19.01u
+xrd2h rd2_7 collector avss rppd w=0.5u l=19.01u
+* xq2 is eight unit instances around xq1, because the kit draws the area of each instance
+* with its own 10 % sigma whatever its Nx, so eight units average where one Nx=8 would not
+xq1 base base avss avss npn13G2 Nx=1 selft=0                                                        $ unit emitter
+xq2a collector base emitter avss npn13G2 Nx=1 selft=0                                           $ area ratio 8 over the eight, ln(8)*vt across xr1
+xq2b collector base emitter avss npn13G2 Nx=1 selft=0
+xq2c collector base emitter avss npn13G2 Nx=1 selft=0
+xq2d collector base emitter avss npn13G2 Nx=1 selft=0
+xq2e collector base emitter avss npn13G2 Nx=1 selft=0
+xq2f collector base emitter avss npn13G2 Nx=1 selft=0
+xq2g collector base emitter avss npn13G2 Nx=1 selft=0
+xq2h collector base emitter avss npn13G2 Nx=1 selft=0
+* xr1 and xr2 are 2 and 12 unit segments of 10.46 um, interleaved; 5.51 kohm for Iu = 10 uA at
+* typical, and a ratio of 6.00 against the single devices' 6.05, which lowers vcm by about 3 mV
+xr1a emitter r1_1 avss rppd w=1u l=10.46u
+xr1b r1_1 avss avss rppd w=1u l=10.46u
 
 * the core's loop is fast and its nodes light; these set its fastest pole near 100 MHz
 xcbase base avss cap_cmim w=8u l=8u                                                                 $ 0.1 pF
@@ -32,6 +60,7 @@ xms4 kick enb avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6
 * vbn
 xmp3 vbn vbp avdd avdd sg13_hv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u                $ Iu
 xmn3 vbn vbn avss avss sg13_hv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u                  $ Iu reference size
+xmndummy avss vbn avss avss sg13_hv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u          $ the fingers that end the vbn row
 
 * vcn
 xmp4 vcn vbp avdd avdd sg13_hv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u                $ Iu
@@ -44,7 +73,18 @@ xmn5 vcp vbn avss avss sg13_hv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.
 * vbe plus ptat reference
 xmp6 refsource vbp avdd avdd sg13_hv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u          $ Iu
 xmp7 ref vcp refsource avdd sg13_hv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u           $ cascode against avdd
-xr2 ref refdiode avss rppd w=1u l=129.7u                                                            $ ptat drop, ratio to xr1 sets the temperature slope
+xr2a ref r2_1 avss rppd w=1u l=10.46u                                      $ ptat drop, ratio to xr1 sets the temperature slope
+xr2b r2_1 r2_2 avss rppd w=1u l=10.46u
+xr2c r2_2 r2_3 avss rppd w=1u l=10.46u
+xr2d r2_3 r2_4 avss rppd w=1u l=10.46u
+xr2e r2_4 r2_5 avss rppd w=1u l=10.46u
+xr2f r2_5 r2_6 avss rppd w=1u l=10.46u
+xr2g r2_6 r2_7 avss rppd w=1u l=10.46u
+xr2h r2_7 r2_8 avss rppd w=1u l=10.46u
+xr2i r2_8 r2_9 avss rppd w=1u l=10.46u
+xr2j r2_9 r2_10 avss rppd w=1u l=10.46u
+xr2k r2_10 r2_11 avss rppd w=1u l=10.46u
+xr2l r2_11 refdiode avss rppd w=1u l=10.46u
 xq3 refdiode refdiode avss avss npn13G2 Nx=1 selft=0                                                        $ vbe at Iu
 
 * vcm buffer input stage
@@ -67,6 +107,7 @@ xmnbiasp pbias vbn avss avss sg13_hv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u
 xmnb1 nbiasbottom nbiasbottom avss avss sg13_hv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ replica of xmno at 1/2.5
 xmnb2 nbias nbias nbiasbottom avss sg13_hv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u      $ replica of xmnf
 xmpbiasn nbias vbp avdd avdd sg13_hv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u          $ Iu
+xmpdummy avdd vbp avdd avdd sg13_hv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u          $ the fingers that end the vbp row
 
 * output stage
 xmpo vcm pgate avdd avdd sg13_hv_pmos w=20u l=1u ng=1 as=6p ad=6p ps=40.6u pd=40.6u                 $ 2.5x xmpb1, about 30 uA quiescent with the divider
@@ -101,13 +142,5 @@ xmh1n holdb det avss avss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u 
 xmh1m holdb clamp avss avss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u        $ clamp asserts the hold at once
 xmh2p hold holdb avdd avdd sg13_hv_pmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u             $ weak, so the core is released over some 10 ns
 xmh2n hold holdb avss avss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u          $ weak, so the core is released over some 10 ns
-
-* wire loads
-xcw1 vbp avss cparasitic c=10f                                                                      $ about 100 um of line
-xcw2 vbn avss cparasitic c=10f                                                                      $ about 100 um of line
-xcw3 vcp avss cparasitic c=10f                                                                      $ about 100 um of line
-xcw4 vcn avss cparasitic c=10f                                                                      $ about 100 um of line
-xcw5 vcm avss cparasitic c=10f                                                                      $ about 100 um of line
-xcw6 hold avss cparasitic c=10f                                                                     $ about 100 um of line
 
 .ends skarn_bias

@@ -6,6 +6,9 @@ SEQ_BUILD := build/skarn_seq
 PYTHON_EXE ?= python3
 CORE_GDS  := build/gds/skarn_core.gds
 CORE_PEX  := build/pex/skarn_core.spice
+BIAS_GDS  := build/gds/skarn_bias.gds
+BIAS_PEX  := build/pex/skarn_bias.spice
+PEX       := $(CORE_PEX) $(BIAS_PEX)
 
 .PHONY: all seq probes nodesets test channel model plots clean gds pex rules picture crossings supplies rejection inbuf flow coa twins
 
@@ -18,11 +21,12 @@ seq: $(SEQ_BUILD)/skarn_seq.spice
 probes: build/probes/channel.save.inc build/probes/afe.save.inc
 
 # the operating point of the skarn_afe benches is seeded from the settled start-up transient, on the
-# extracted core for the benches and on the schematic for the stability bench's own copy of the core;
-# the three corners run at once
-nodesets: build/nodeset.inc build/nodeset_schematic.inc
+# extracted core and bias for the benches and on the schematic for the open-loop bench; the stability
+# bench's own copy of the core takes the schematic's hints with the extracted bias's; the three corners
+# run at once
+nodesets: build/nodeset.inc build/nodeset_schematic.inc build/nodeset_stability.inc
 
-build/nodeset.inc: $(SPICE) $(CORE_PEX) benches/startup.sp benches/sources.inc scripts/nodesets.tcl
+build/nodeset.inc: $(SPICE) $(PEX) benches/startup.sp benches/sources.inc scripts/nodesets.tcl
 	pids=""; for corner in tt slow fast; do \
 	  signoff sim signoff/skarn.toml startup --corner $$corner --out build/nodesets/$$corner > build/nodesets.$$corner.log 2>&1 & \
 	  pids="$$pids $$!"; \
@@ -38,8 +42,12 @@ build/nodeset_schematic.inc: $(SPICE) benches/startup.sp benches/sources.inc scr
 	for pid in $$pids; do wait $$pid || exit 1; done
 	tclsh scripts/nodesets.tcl $(foreach corner,tt slow fast,build/nodesets_schematic/$(corner)/spec/startup/$(corner)/startup_nodes.ic) $@
 
-# the drawn core as the channel's benches simulate it
-pex: $(CORE_PEX)
+build/nodeset_stability.inc: build/nodeset.inc build/nodeset_schematic.inc
+	tclsh scripts/nodesets.tcl $(foreach corner,tt slow fast,build/nodesets_schematic/$(corner)/spec/startup/$(corner)/startup_nodes.ic) $@ \
+	  xdut.xbias. $(foreach corner,tt slow fast,build/nodesets/$(corner)/spec/startup/$(corner)/startup_nodes.ic)
+
+# the drawn core and bias as the channel's benches simulate them
+pex: $(PEX)
 
 build/extracted/skarn_core.spice: $(CORE_GDS) $(SPICE)
 	signoff extract -D core_netlist= signoff/skarn_core.toml skarn_core
@@ -48,14 +56,21 @@ $(CORE_PEX): build/extracted/skarn_core.spice scripts/extracted_core.tcl
 	mkdir -p build/pex
 	tclsh scripts/extracted_core.tcl $< $@
 
-# the extracted core comes last, so that its flat devices and nets are the ones probed
-build/probes/channel.save.inc: $(SPICE) $(CORE_PEX) scripts/vce_probes.tcl
-	mkdir -p build/probes
-	tclsh scripts/vce_probes.tcl skarn_channel xdut build/probes/channel $(SPICE) $(CORE_PEX)
+build/extracted/skarn_bias.spice: $(BIAS_GDS) $(SPICE)
+	signoff extract -D bias_netlist= signoff/skarn_bias.toml skarn_bias
 
-build/probes/afe.save.inc: $(SPICE) $(CORE_PEX) scripts/vce_probes.tcl
+$(BIAS_PEX): build/extracted/skarn_bias.spice scripts/extracted_core.tcl
+	mkdir -p build/pex
+	tclsh scripts/extracted_core.tcl $< $@
+
+# the extracted core and bias come last, so that their flat devices and nets are the ones probed
+build/probes/channel.save.inc: $(SPICE) $(PEX) scripts/vce_probes.tcl
 	mkdir -p build/probes
-	tclsh scripts/vce_probes.tcl skarn_afe xdut build/probes/afe $(SPICE) $(CORE_PEX)
+	tclsh scripts/vce_probes.tcl skarn_channel xdut build/probes/channel $(SPICE) $(PEX)
+
+build/probes/afe.save.inc: $(SPICE) $(PEX) scripts/vce_probes.tcl
+	mkdir -p build/probes
+	tclsh scripts/vce_probes.tcl skarn_afe xdut build/probes/afe $(SPICE) $(PEX)
 
 $(SEQ_BUILD)/skarn_seq.blif: rtl/skarn_seq.sv scripts/synth_seq.tcl
 	mkdir -p $(SEQ_BUILD)
@@ -95,22 +110,28 @@ flow:
 inbuf:
 	tclsh spice/core/skarn_inbuf.tcl spice/core/skarn_inbuf.spice
 
-gds: $(CORE_GDS)
+gds: $(CORE_GDS) $(BIAS_GDS)
 
 $(CORE_GDS): layout/skarn_core.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/skarn_core.py $@
 
-# the project's own measurement of LU.b and the wide-metal spacing rules on the drawn core
-rules: $(CORE_GDS)
+$(BIAS_GDS): layout/skarn_bias.py layout/centroid.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/skarn_bias.py $@
+
+# the project's own measurement of LU.b and the wide-metal spacing rules on the drawn blocks
+rules: $(CORE_GDS) $(BIAS_GDS)
 	$(PYTHON_EXE) layout/rules.py $(CORE_GDS) skarn_core --check
+	$(PYTHON_EXE) layout/rules.py $(BIAS_GDS) skarn_bias --check
 
 # wiring capacitance of the twin nets on the extracted core
 twins: $(CORE_PEX)
 	tclsh scripts/twin_nets.tcl $(CORE_PEX)
 
-picture: $(CORE_GDS)
+picture: $(CORE_GDS) $(BIAS_GDS)
 	$(PYTHON_EXE) layout/picture.py $(CORE_GDS) doc/skarn_core_layout.png --width 500
+	$(PYTHON_EXE) layout/picture.py $(BIAS_GDS) doc/skarn_bias_layout.png --width 250
 
 # runs recorded outside CI (see doc/verification.rst): each block's shortest bench at the crossings of
 # the corners, and the channel with either supply order and with pin current during power-up

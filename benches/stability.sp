@@ -7,7 +7,7 @@ skarn-sense stability: Tian probes in the main loop, the input buffer loops and 
 .include ../spice/core/skarn_outstage.spice
 .include ../spice/core/skarn_comp.spice
 .include ../spice/core/skarn_rmnet.spice
-.include ../build/nodeset_schematic.inc
+.include ../build/nodeset_stability.inc
 
 * the bench's own copies of skarn_afe and skarn_core, with every loop joint brought out
 .subckt skarn_core_probe inp inn outp outn fbp fbn vbp vbn vcp vcn vcm hold holdb clamp clampb avdd avss

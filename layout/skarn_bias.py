@@ -19,7 +19,7 @@ PITCH = 0.6
 RAIL = 0.8
 XSS = -3.0
 XDD = -8.0
-RIGHT = 80.0
+RIGHT = 62.0
 PORTS = ["vbp", "vbn", "vcp", "vcn", "vcm", "hold", "holdb", "en", "enb", "clamp"]
 
 layout = db.Layout()
@@ -112,12 +112,20 @@ def column_x(name):
     return columns[name][0]
 
 
+# the start-up kick must stay light, so it rises at once by charge sharing: it joins its rows
+# through a riser beside them, not through a column
+RISERS = {"kick": (RIGHT - 1.0, [])}
+
+
 def net(name, y, pins, local=False, width=TRACK, reach=()):
     current[0] = name
     for pin in pins:
         tie(pin, y)
     xs = [p.x for p in pins] + list(reach)
-    if name in ("avss", "avdd"):
+    if name in RISERS:
+        xs.append(RISERS[name][0])
+        RISERS[name][1].append(y)
+    elif name in ("avss", "avdd"):
         strap = XSS if name == "avss" else XDD
         xs.append(strap)
         via(strap, y, "Metal2", "TopMetal2")
@@ -190,8 +198,8 @@ class Npn:
 
 
 class Res:
-    def __init__(self, kind, w, l, x, y, turn=False):
-        cell = pcell(kind, w="%gu" % w, l="%gu" % l)
+    def __init__(self, kind, w, l, x, y, turn=False, bends=0):
+        cell = pcell(kind, w="%gu" % w, l="%gu" % l, b=bends)
         trans = place(cell, x, y, db.DTrans.R90 if turn else db.DTrans.R0)
         ends = [trans * b.center() for b in boxes(cell, "Metal1")]
         self.ends = [Pin(p.x, p.y) for p in sorted(ends, key=lambda p: (p.y, p.x))]
@@ -272,7 +280,7 @@ def mos_row(y0, kind, devices, low, high, x0=0.0, gap=0.6):
 
 
 # nets that stay inside one row
-LOCAL = {"kicksource", "norhigh", "q1top", "refsource"}
+LOCAL = {"kicksource", "norhigh", "refsource"}
 
 
 # delta-vbe pair: xq1 in the middle of a 3 x 3 array, xq2 as the eight units around it, and a
@@ -339,16 +347,11 @@ def chain(units, row, letter, start_top=True):
 def resistors(y0):
     rail = y0 + 0.6
     tap("ptap1", -0.5, RIGHT, rail)
-    low = tracks(rail + 1.2, ["ref", "refdiode", "emitter", "base", "q1drop", "links"])
+    low = tracks(rail + 1.2, ["ref", "refdiode", "emitter", "links"])
     y = low["links"] + 1.0
     r = segments(R_ROW, "rppd", 1, 10.46, 0.5, 2.4, y)
-    rd = segments(RD_ROW, "rppd", 0.5, 19.01, 41.0, 1.9, y)
-    for group, row, units, names in (("r1_r2", R_ROW, r, {"A": "xr1", "B": "xr2"}), ("rd", RD_ROW, rd, {"A": "xrd1", "B": "xrd2"})):
-        for unit, c in zip(units, row):
-            if c in names:
-                mark(group, names[c], unit)
+    mark_units("r1_r2", R_ROW, r, {"A": "xr1", "B": "xr2"})
     r_top = y + 10.74 + 1.0
-    rd_top = y + 19.29 + 1.0
 
     # xr2 runs from ref at its first unit to refdiode at its last, xr1 from emitter to avss
     links, first, last = chain(r, R_ROW, "B")
@@ -359,10 +362,16 @@ def resistors(y0):
     links, first, last = chain(r, R_ROW, "A")
     net("r1_1", r_top + PITCH, [links[0][0], links[0][1]], local=True)
     net("emitter", low["emitter"], [first])
-    dummies = [r[0], r[-1], rd[0], rd[-1]]
-    net("avss", rail, [last] + [end for unit in dummies for end in unit.ends], width=RAIL)
+    net("avss", rail, [last] + [end for unit in (r[0], r[-1]) for end in unit.ends], width=RAIL)
 
     # xrd1 from q1drop to base, xrd2 from q2drop to collector
+    rail = r_top + 2 * PITCH + 0.8
+    tap("ptap1", -0.5, RIGHT, rail)
+    low = tracks(rail + 1.2, ["base", "q1drop", "links"])
+    y = low["links"] + 1.0
+    rd = segments(RD_ROW, "rppd", 0.5, 19.01, 0.5, 1.9, y)
+    mark_units("rd", RD_ROW, rd, {"A": "xrd1", "B": "xrd2"})
+    rd_top = y + 19.29 + 1.0
     links, first, last = chain(rd, RD_ROW, "A")
     for i, (a, b, upper) in enumerate(links):
         net("rd1_%d" % (i + 1), rd_top if upper else low["links"], [a, b], local=True)
@@ -373,7 +382,14 @@ def resistors(y0):
         net("rd2_%d" % (i + 1), rd_top + PITCH if upper else low["links"], [a, b], local=True)
     net("q2drop", rd_top + 2 * PITCH, [first])
     net("collector", rd_top + 3 * PITCH, [last])
+    net("avss", rail, [end for unit in (rd[0], rd[-1]) for end in unit.ends], width=RAIL)
     return rd_top + 4 * PITCH + 0.6
+
+
+def mark_units(group, row, units, names):
+    for unit, c in zip(units, row):
+        if c in names:
+            mark(group, names[c], unit)
 
 
 # vcm buffer resistors: xrb lies along the band, the others stand above it
@@ -382,7 +398,7 @@ def buffer_resistors(y0):
     rail = y0 + 0.6
     tap("ptap1", -0.5, RIGHT, rail)
     yb = rail + 1.8
-    rb = Res("rhigh", 1, 77, 78.2, yb, turn=True)
+    rb = Res("rhigh", 1, 37.89, 45.0, yb, turn=True, bends=1)
     low = tracks(yb + 2.6, ["tail", "feedback", "zero"])
     y = low["zero"] + 1.0
     rsa = Res("rhigh", 1, 14, 10.0, y)
@@ -405,101 +421,118 @@ def buffer_resistors(y0):
 
 OFF_N = ["vbn", "vcn", "vcm", "ngate", "nbias", "collector", "base"]
 OFF_P = ["vbp", "vcp", "pgate", "pbias", "det"]
-MIRROR_N = ["avss", "pbias", "tail", "vbn", "vcp", "ngate", "kick", "avss"]
+MIRROR_N = ["avss", "pbias", "tail", "vbn", "vcp", "ngate", "avss"]
 MIRROR_P = ["nbias", "pgate", "refsource", "vcn", "vbn", "q1top", "vbp"]
 MIRROR_P_NAMES = {"nbias": "xmpbiasn", "pgate": "xmtop", "refsource": "xmp6", "vcn": "xmp4", "vbn": "xmp3",
                   "q1top": "xmp1", "vbp": "xmp2", "det": "xmdetp"}
 
 
 def nmos(y0):
-    row1 = [("nmosHV", 16, 1, 16, MIRROR_N, "vbn", "avss"),
+    row1 = [("nmosHV", 14, 1, 14, MIRROR_N, "vbn", "avss"),
             ("nmosHV", 7, 0.5, 14, OFF_N, "enb", "avss"),
-            ("nmosHV", 0.5, 0.5, 1, "kick", "enb", "avss"),
-            ("nmosHV", 2, 0.5, 1, "collector", "kick", "avss")]
-    _, y = mos_row(y0, "nmosHV", row1, ["pbias", "tail", "vbn", "vcp", "ngate", "kick", "vcn", "vcm", "nbias", "collector", "base"], ["vbn", "enb", "kick"])
-    row2 = [("nmosHV", 10, 1, 2, "mirror", "feedback", "sourcea"),
+            ("nmosHV", 10, 1, 2, "mirror", "feedback", "sourcea"),
             ("nmosHV", 10, 1, 2, "pgate", "ref", "sourceb"),
-            ("nmosHV", 1, 2.5, 1, "vcn", "vcn", "avss"),
-            ("nmosHV", 1, 1, 1, "pgate", "nbias", "ngate"),
+            ("nmosHV", 1, 2.5, 1, "vcn", "vcn", "avss")]
+    devices, y = mos_row(y0, "nmosHV", row1, ["pbias", "tail", "vbn", "vcp", "ngate", "vcn", "vcm", "nbias", "collector", "base", "mirror", "sourcea", "pgate", "sourceb"],
+                         ["vbn", "enb", "feedback", "ref", "vcn"])
+    mark("buffer_pair", "xmia", devices[2])
+    mark("buffer_pair", "xmib", devices[3])
+    row2 = [("nmosHV", 1, 1, 1, "pgate", "nbias", "ngate"),
             ("nmosHV", 2, 1, 1, "nbiasbottom", "nbiasbottom", "avss"),
             ("nmosHV", 2, 1, 1, "nbias", "nbias", "nbiasbottom"),
             ("nmosHV", 5, 1, 2, "vcm", "ngate", "avss"),
             ("nmosHV", 2, 1, 1, "det", "vcm", "avss"),
             ("nmosHV", 1, 0.5, 1, "holdb", "det", "avss"),
             ("nmosHV", 1, 0.5, 1, "holdb", "clamp", "avss"),
-            ("nmosHV", 0.5, 2, 1, "hold", "holdb", "avss")]
-    devices, y2 = mos_row(y, "nmosHV", row2, ["mirror", "sourcea", "pgate", "sourceb", "vcn", "ngate", "nbiasbottom", "nbias", "vcm", "det", "holdb", "hold"],
-                          ["feedback", "ref", "vcn", "nbias", "nbiasbottom", "ngate", "vcm", "det", "clamp", "holdb"])
-    mark("buffer_pair", "xmia", devices[0])
-    mark("buffer_pair", "xmib", devices[1])
+            ("nmosHV", 0.5, 2, 1, "hold", "holdb", "avss"),
+            ("nmosHV", 2, 1, 1, "kick", "vbn", "avss"),
+            ("nmosHV", 0.5, 0.5, 1, "kick", "enb", "avss"),
+            ("nmosHV", 2, 0.5, 1, "collector", "kick", "avss")]
+    _, y2 = mos_row(y, "nmosHV", row2, ["pgate", "ngate", "nbiasbottom", "nbias", "vcm", "det", "holdb", "hold", "kick", "collector"],
+                    ["nbias", "nbiasbottom", "ngate", "vcm", "det", "clamp", "holdb", "vbn", "enb", "kick"])
     well(-0.5, y0 + 1.5, RIGHT + 0.5, y2 - 0.5, nwell=False)
     return y2
 
 
 def pmos(y0):
-    # the vbp mirror: every device two drains placed symmetrically about xmdetp in the middle, dummies at the ends
-    order = MIRROR_P + ["det"] + MIRROR_P[::-1]
-    row1 = [("pmosHV", 68, 1, 34, ["avdd"] + order + ["avdd"], "vbp", "avdd"),
+    start = y0
+    row1 = [("pmosHV", 1, 2, 1, "hold", "holdb", "avdd"),
             ("pmosHV", 4, 0.4, 1, "q1drop", "enb", "q1top"),
             ("pmosHV", 4, 0.4, 1, "q2drop", "enb", "vbp"),
-            ("pmosHV", 8, 1, 2, "ref", "vcp", "refsource"),
-            ("pmosHV", 1.5, 1, 1, "vcp", "vcp", "avdd")]
-    start = y0
-    devices, y = mos_row(y0, "pmosHV", row1, ["nbias", "pgate", "refsource", "vcn", "vbn", "q1top", "vbp", "det", "q1drop", "q2drop", "ref", "vcp"],
-                         ["vbp", "enb", "vcp"])
-    mirror = devices[0]
-    for drain, name in zip(mirror.drains, ["avdd"] + order + ["avdd"]):
-        if name in MIRROR_P_NAMES:
-            mark("vbp", MIRROR_P_NAMES[name], drain)
+            ("pmosHV", 0.3, 40, 1, "kicksource", "avss", "avdd"),
+            ("pmosHV", 0.3, 0.5, 1, "kick", "enb", "kicksource")]
+    devices, y = mos_row(y0, "pmosHV", row1, ["hold", "q1drop", "q1top", "q2drop", "vbp", "kicksource", "kick"], ["holdb", "enb", "avss"])
     mark("switches", "xmsw1", devices[1])
     mark("switches", "xmsw2", devices[2])
-    row2 = [("pmosHV", 0.3, 40, 1, "kicksource", "avss", "avdd"),
-            ("pmosHV", 0.3, 0.5, 1, "kick", "enb", "kicksource"),
-            ("pmosHV", 8, 1, 8, ["mirror", "pgate", "pgate", "mirror"], "mirror", "avdd"),
+
+    # the vbp mirror: every device two drains placed symmetrically about xmdetp in the middle, dummies at the ends
+    order = MIRROR_P + ["det"] + MIRROR_P[::-1]
+    row2 = [("pmosHV", 68, 1, 34, ["avdd"] + order + ["avdd"], "vbp", "avdd"),
+            ("pmosHV", 8, 1, 2, "ref", "vcp", "refsource"),
+            ("pmosHV", 1.5, 1, 1, "vcp", "vcp", "avdd")]
+    devices, y = mos_row(y, "pmosHV", row2, ["nbias", "pgate", "refsource", "vcn", "vbn", "q1top", "vbp", "det", "ref", "vcp"], ["vbp", "vcp"])
+    for drain, name in zip(devices[0].drains, ["avdd"] + order + ["avdd"]):
+        if name in MIRROR_P_NAMES:
+            mark("vbp", MIRROR_P_NAMES[name], drain)
+    row3 = [("pmosHV", 8, 1, 8, ["mirror", "pgate", "pgate", "mirror"], "mirror", "avdd"),
             ("pmosHV", 4, 1, 1, "ngate", "pbias", "pgate"),
-            ("pmosHV", 20, 1, 4, "vcm", "pgate", "avdd")]
-    devices, y = mos_row(y, "pmosHV", row2, ["kicksource", "kick", "mirror", "pgate", "ngate", "vcm"], ["avss", "enb", "mirror", "pbias", "pgate"])
-    mark("load", "xmla", devices[2].drains[0], devices[2].drains[3])
-    mark("load", "xmlb", devices[2].drains[1], devices[2].drains[2])
-    row3 = [("pmosHV", 8, 1, 2, "pbiastop", "pbiastop", "avdd"),
+            ("pmosHV", 20, 1, 4, "vcm", "pgate", "avdd"),
+            ("pmosHV", 8, 1, 2, "pbiastop", "pbiastop", "avdd"),
             ("pmosHV", 8, 1, 2, "pbias", "pbias", "pbiastop"),
             ("pmosHV", 5, 0.5, 10, OFF_P, "en", "avdd"),
             ("pmosHV", 4, 0.5, 1, "norhigh", "det", "avdd"),
-            ("pmosHV", 4, 0.5, 1, "holdb", "clamp", "norhigh"),
-            ("pmosHV", 1, 2, 1, "hold", "holdb", "avdd")]
-    _, y = mos_row(y, "pmosHV", row3, ["pbiastop", "pbias", "vbp", "vcp", "pgate", "det", "norhigh", "holdb", "hold"], ["pbiastop", "pbias", "en", "det", "clamp", "holdb"])
+            ("pmosHV", 4, 0.5, 1, "holdb", "clamp", "norhigh")]
+    devices, y = mos_row(y, "pmosHV", row3, ["mirror", "pgate", "ngate", "vcm", "pbiastop", "pbias", "vbp", "vcp", "det", "norhigh", "holdb"],
+                         ["mirror", "pbias", "pgate", "pbiastop", "en", "det", "clamp"])
+    mark("load", "xmla", devices[0].drains[0], devices[0].drains[3])
+    mark("load", "xmlb", devices[0].drains[1], devices[0].drains[2])
     rail = y + 0.6
     tap("ntap1", 0.0, RIGHT, rail)
     well(-1.0, start - 0.8, RIGHT + 1.0, rail + 1.2)
     return rail + 2.0
 
 
-# capacitors: xcc of the buffer's miller loop, xcbase and xccoll of the delta-vbe loop
+# capacitors: xcbase and xccoll of the delta-vbe loop beside its array, xcc of the buffer's miller
+# loop beside the buffer
 
-def caps(y0):
+def loop_caps(y0):
     rail = y0 + 0.6
-    tap("ptap1", 0.0, RIGHT, rail)
-    low = tracks(rail + 1.2, ["zero", "pgate", "base", "collector"])
+    tap("ptap1", -0.5, RIGHT, rail)
+    low = tracks(rail + 1.2, ["base", "collector"])
     y = low["collector"] + 5.0
-    cc = Cap(23, 1.0, y)
-    cb = Cap(8, 27.0, y)
-    cl = Cap(8, 38.0, y)
-    net("zero", low["zero"], [cc.top])
-    net("pgate", low["pgate"], [cc.bottom])
+    cb = Cap(8, 1.0, y)
+    cl = Cap(8, 12.0, y)
     net("base", low["base"], [cb.top])
     net("collector", low["collector"], [cl.top])
     net("avss", rail, [cb.bottom, cl.bottom], width=RAIL)
+    return y + 9.0
+
+
+def miller_cap(y0):
+    rail = y0 + 0.6
+    tap("ptap1", 0.0, RIGHT, rail)
+    low = tracks(rail + 1.2, ["zero", "pgate"])
+    y = low["pgate"] + 5.0
+    cc = Cap(23, 1.0, y)
+    net("zero", low["zero"], [cc.top])
+    net("pgate", low["pgate"], [cc.bottom])
     return y + 24.0
 
 
 y = npn_array(0.0)
+y = loop_caps(y)
 y = resistors(y)
 y = buffer_resistors(y)
 y = nmos(y + 1.0)
 y = pmos(y + 3.0)
-y_top = caps(y + 3.0)
+y_top = miller_cap(y + 3.0)
 
-# columns, the ports at the top edge
+# risers, columns, the ports at the top edge
+for name, (x, ys) in RISERS.items():
+    current[0] = name
+    rect("Metal3", x - Mn_a / 2, min(ys) - 0.3, x + Mn_a / 2, max(ys) + 0.3)
+    for level in ys:
+        via(x, level, "Metal2", "Metal3")
 for name, (x, ys) in columns.items():
     if len(ys) < 2 and name not in PORTS:
         print("net %s has a column but one track" % name)

@@ -1,7 +1,9 @@
-# tclsh scripts/nodesets.tcl TT.ic SLOW.ic FAST.ic OUT.inc
+# tclsh scripts/nodesets.tcl TT.ic SLOW.ic FAST.ic OUT.inc [PREFIX TT.ic SLOW.ic FAST.ic]
 # Turns the settled node voltages that the startup bench writes at each corner into .nodeset
 # lines for the other skarn_afe benches. The supply of the run picks the corner's set. The names
 # are those of the netlist that the startup bench ran, flat inside an extracted skarn_core.
+# With PREFIX, every node whose name starts with it comes from the second three files instead,
+# for a bench whose netlist mixes the two runs' blocks.
 
 proc fail {message} {
   puts stderr "nodesets: $message"
@@ -22,11 +24,23 @@ proc read_ic {path} {
   return $nodes
 }
 
-if {[llength $argv] != 4} { fail "usage: nodesets.tcl TT.ic SLOW.ic FAST.ic OUT.inc" }
-lassign $argv tt_path slow_path fast_path out_path
+proc replace_below {nodes other prefix} {
+  set kept [dict filter $nodes script {node value} { expr {![string match $prefix* $node]} }]
+  set taken [dict filter $other script {node value} { string match $prefix* $node }]
+  if {[dict size $taken] == 0} { fail "no node below $prefix in the second set" }
+  return [dict merge $kept $taken]
+}
+
+if {[llength $argv] ni {4 8}} { fail "usage: nodesets.tcl TT.ic SLOW.ic FAST.ic OUT.inc \[PREFIX TT.ic SLOW.ic FAST.ic\]" }
+lassign $argv tt_path slow_path fast_path out_path prefix tt_other slow_other fast_other
 set typical [read_ic $tt_path]
 set slow [read_ic $slow_path]
 set fast [read_ic $fast_path]
+if {[llength $argv] == 8} {
+  set typical [replace_below $typical [read_ic $tt_other] $prefix]
+  set slow [replace_below $slow [read_ic $slow_other] $prefix]
+  set fast [replace_below $fast [read_ic $fast_other] $prefix]
+}
 
 set lines [list \
   "* written by scripts/nodesets.tcl from the settled state of the startup bench; do not edit" \

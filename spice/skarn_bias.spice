@@ -113,7 +113,7 @@ xmpdummy avdd vbp avdd avdd sg13_hv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u
 xmpo vcm pgate avdd avdd sg13_hv_pmos w=20u l=1u ng=1 as=6p ad=6p ps=40.6u pd=40.6u                 $ 2.5x xmpb1, about 30 uA quiescent with the divider
 xmno vcm ngate avss avss sg13_hv_nmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u              $ 2.5x xmnb1, about 20 uA quiescent
 xra vcm feedback avss rhigh w=1u l=8u                                                               $ gain of 1.105 lifts the flat vbe plus ptat point to 1.16 V
-xrb feedback avss avss rhigh w=1u l=77u                                                             $ 110 kohm, about 10 uA through the divider
+xrb feedback avss avss rhigh w=1u l=37.89u b=1                                                      $ 110 kohm, about 10 uA through the divider, folded once
 xrz vcm zero avss rppd w=1u l=10u                                                                   $ zero in the left half plane
 xcc zero pgate cap_cmim w=23u l=23u                                                                 $ 0.8 pF miller
 

@@ -300,6 +300,44 @@ check_error extracted_core_no_capacitance {extracted_core [string map {"C1 a avs
 check_error extracted_core_no_transistor {extracted_core [string map {"npn13g2 nx=4" "pnpmpa a=1p"} $magic]} "*no npn13G2*"
 check_error extracted_core_missing {exec tclsh scripts/extracted_core.tcl $scratch/absent.spice $scratch/core.spice} "*cannot read*"
 
+# operating-point hints, with the bias's nodes taken from a second run
+proc ic_file {name nodes} {
+  global scratch
+  set lines {"* settled state"}
+  dict for {node value} $nodes { lappend lines ".ic v($node) = $value" }
+  write_file $scratch/$name.ic "[join $lines "\n"]\n"
+  return $scratch/$name.ic
+}
+proc ic_set {bias shift} {
+  set nodes {}
+  for {set n 0} {$n < 10} {incr n} { dict set nodes xdut.n$n [expr {0.1 * $n + $shift}] }
+  return [dict merge $nodes $bias]
+}
+proc nodeset_line {path node} {
+  set channel [open $path r]
+  set lines [split [read $channel] "\n"]
+  close $channel
+  set found [lsearch -inline -glob $lines ".nodeset v($node)=*"]
+  return [string range $found [string length ".nodeset v($node)="] end]
+}
+set schematic_ic {}
+set extracted_ic {}
+foreach {corner shift} {tt 0.0 slow 0.1 fast -0.2} {
+  lappend schematic_ic [ic_file schematic_$corner [ic_set [list xdut.xbias.base 0.5 xdut.xbias.xq1.s1 2e-10] $shift]]
+  lappend extracted_ic [ic_file extracted_$corner [ic_set [list xdut.xbias.base [expr {0.7 + $shift}] xdut.xbias.net_1 0.25] $shift]]
+}
+exec tclsh scripts/nodesets.tcl {*}$schematic_ic $scratch/plain.inc
+exec tclsh scripts/nodesets.tcl {*}$schematic_ic $scratch/mixed.inc xdut.xbias. {*}$extracted_ic
+check nodeset_plain_corners {nodeset_line $scratch/plain.inc xdut.n2} "{0.2 + nodeset_slow * 0.1 + nodeset_fast * -0.2}"
+check nodeset_plain_flat {nodeset_line $scratch/plain.inc xdut.xbias.base} 0.5
+check nodeset_prefix_taken {nodeset_line $scratch/mixed.inc xdut.xbias.base} "{0.7 + nodeset_slow * 0.1 + nodeset_fast * -0.2}"
+check nodeset_prefix_dropped {nodeset_line $scratch/mixed.inc xdut.xbias.xq1.s1} ""
+check nodeset_prefix_added {nodeset_line $scratch/mixed.inc xdut.xbias.net_1} 0.25
+check nodeset_rest_kept {nodeset_line $scratch/mixed.inc xdut.n9} "{0.9 + nodeset_slow * 0.1 + nodeset_fast * -0.2}"
+check_error nodeset_prefix_absent {exec tclsh scripts/nodesets.tcl {*}$schematic_ic $scratch/none.inc xdut.xcore. {*}$extracted_ic} "*no node below xdut.xcore.*"
+check_error nodeset_second_missing {exec tclsh scripts/nodesets.tcl {*}$schematic_ic $scratch/none.inc xdut.xbias. {*}[lrange $extracted_ic 0 1] $scratch/absent.ic} "*cannot read*"
+check_error nodeset_arguments {exec tclsh scripts/nodesets.tcl {*}$schematic_ic $scratch/none.inc xdut.xbias.} "*usage*"
+
 # the input buffer as its generator writes it
 exec tclsh spice/core/skarn_inbuf.tcl $scratch/skarn_inbuf.spice
 check inbuf_generated {expr {[read_text $scratch/skarn_inbuf.spice] eq [read_text spice/core/skarn_inbuf.spice]}} 1

@@ -117,6 +117,9 @@ def column_x(name):
 RISERS = {"kick": (RIGHT - 1.0, [])}
 
 
+stacks = {}
+
+
 def net(name, y, pins, local=False, width=TRACK, reach=()):
     current[0] = name
     for pin in pins:
@@ -128,7 +131,14 @@ def net(name, y, pins, local=False, width=TRACK, reach=()):
     elif name in ("avss", "avdd"):
         strap = XSS if name == "avss" else XDD
         xs.append(strap)
-        via(strap, y, "Metal2", "TopMetal2")
+        # stacks closer than their TopMetal1 spacing (TM1.b) share one, joined on Metal3
+        near = [level for level in stacks.setdefault(name, []) if abs(level - y) < 3.0]
+        if near:
+            via(strap, y, "Metal2", "Metal3")
+            rect("Metal3", strap - Mn_a / 2, min(near[0], y) - 0.1, strap + Mn_a / 2, max(near[0], y) + 0.1)
+        else:
+            via(strap, y, "Metal2", "TopMetal2")
+            stacks[name].append(y)
     elif not local:
         xs.append(column_x(name))
         columns[name][1].append(y)
@@ -421,26 +431,29 @@ def buffer_resistors(y0):
 
 OFF_N = ["vbn", "vcn", "vcm", "ngate", "nbias", "collector", "base"]
 OFF_P = ["vbp", "vcp", "pgate", "pbias", "det"]
-MIRROR_N = ["avss", "pbias", "tail", "vbn", "vcp", "ngate", "avss"]
+MIRROR_N = ["pbias", "tail", "vbn", "vcp", "ngate"]
 MIRROR_P = ["nbias", "pgate", "refsource", "vcn", "vbn", "q1top", "vbp"]
 MIRROR_P_NAMES = {"nbias": "xmpbiasn", "pgate": "xmtop", "refsource": "xmp6", "vcn": "xmp4", "vbn": "xmp3",
                   "q1top": "xmp1", "vbp": "xmp2", "det": "xmdetp"}
 
 
 def nmos(y0):
-    row1 = [("nmosHV", 14, 1, 14, MIRROR_N, "vbn", "avss"),
+    # the vbn mirror as single fingers of the schematic's width, since a narrower finger moves vbn by
+    # some 45 mV at slow; a dummy ends the row at each side
+    dummy = ("nmosHV", 2, 1, 1, "avss", "avss", "avss")
+    row1 = [dummy] + [("nmosHV", 2, 1, 1, name, "vbn", "avss") for name in MIRROR_N] + [dummy,
             ("nmosHV", 7, 0.5, 14, OFF_N, "enb", "avss"),
             ("nmosHV", 10, 1, 2, "mirror", "feedback", "sourcea"),
             ("nmosHV", 10, 1, 2, "pgate", "ref", "sourceb"),
             ("nmosHV", 1, 2.5, 1, "vcn", "vcn", "avss")]
     devices, y = mos_row(y0, "nmosHV", row1, ["pbias", "tail", "vbn", "vcp", "ngate", "vcn", "vcm", "nbias", "collector", "base", "mirror", "sourcea", "pgate", "sourceb"],
-                         ["vbn", "enb", "feedback", "ref", "vcn"])
-    mark("buffer_pair", "xmia", devices[2])
-    mark("buffer_pair", "xmib", devices[3])
+                         ["avss", "vbn", "enb", "feedback", "ref", "vcn"])
+    mark("buffer_pair", "xmia", devices[-3])
+    mark("buffer_pair", "xmib", devices[-2])
     row2 = [("nmosHV", 1, 1, 1, "pgate", "nbias", "ngate"),
             ("nmosHV", 2, 1, 1, "nbiasbottom", "nbiasbottom", "avss"),
             ("nmosHV", 2, 1, 1, "nbias", "nbias", "nbiasbottom"),
-            ("nmosHV", 5, 1, 2, "vcm", "ngate", "avss"),
+            ("nmosHV", 5, 1, 1, "vcm", "ngate", "avss"),
             ("nmosHV", 2, 1, 1, "det", "vcm", "avss"),
             ("nmosHV", 1, 0.5, 1, "holdb", "det", "avss"),
             ("nmosHV", 1, 0.5, 1, "holdb", "clamp", "avss"),
@@ -465,15 +478,16 @@ def pmos(y0):
     mark("switches", "xmsw1", devices[1])
     mark("switches", "xmsw2", devices[2])
 
-    # the vbp mirror: every device two drains placed symmetrically about xmdetp in the middle, dummies at the ends
+    # the vbp mirror: every device two fingers of 4 um placed symmetrically about xmdetp in the middle,
+    # dummies at the ends
     order = MIRROR_P + ["det"] + MIRROR_P[::-1]
-    row2 = [("pmosHV", 68, 1, 34, ["avdd"] + order + ["avdd"], "vbp", "avdd"),
+    dummy = ("pmosHV", 4, 1, 1, "avdd", "avdd", "avdd")
+    row2 = [dummy] + [("pmosHV", 4, 1, 1, name, "vbp", "avdd") for name in order] + [dummy,
             ("pmosHV", 8, 1, 2, "ref", "vcp", "refsource"),
             ("pmosHV", 1.5, 1, 1, "vcp", "vcp", "avdd")]
-    devices, y = mos_row(y, "pmosHV", row2, ["nbias", "pgate", "refsource", "vcn", "vbn", "q1top", "vbp", "det", "ref", "vcp"], ["vbp", "vcp"])
-    for drain, name in zip(devices[0].drains, ["avdd"] + order + ["avdd"]):
-        if name in MIRROR_P_NAMES:
-            mark("vbp", MIRROR_P_NAMES[name], drain)
+    devices, y = mos_row(y, "pmosHV", row2, ["nbias", "pgate", "refsource", "vcn", "vbn", "q1top", "vbp", "det", "ref", "vcp"], ["avdd", "vbp", "vcp"])
+    for device, name in zip(devices[1:], order):
+        mark("vbp", MIRROR_P_NAMES[name], device)
     row3 = [("pmosHV", 8, 1, 8, ["mirror", "pgate", "pgate", "mirror"], "mirror", "avdd"),
             ("pmosHV", 4, 1, 1, "ngate", "pbias", "pgate"),
             ("pmosHV", 20, 1, 4, "vcm", "pgate", "avdd"),

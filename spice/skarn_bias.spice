@@ -60,7 +60,6 @@ xms4 kick enb avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6
 * vbn
 xmp3 vbn vbp avdd avdd sg13_hv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u                $ Iu
 xmn3 vbn vbn avss avss sg13_hv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u                  $ Iu reference size
-xmndummy avss vbn avss avss sg13_hv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u          $ the fingers that end the vbn row
 
 * vcn
 xmp4 vcn vbp avdd avdd sg13_hv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u                $ Iu
@@ -107,7 +106,6 @@ xmnbiasp pbias vbn avss avss sg13_hv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u
 xmnb1 nbiasbottom nbiasbottom avss avss sg13_hv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ replica of xmno at 1/2.5
 xmnb2 nbias nbias nbiasbottom avss sg13_hv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u      $ replica of xmnf
 xmpbiasn nbias vbp avdd avdd sg13_hv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u          $ Iu
-xmpdummy avdd vbp avdd avdd sg13_hv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u          $ the fingers that end the vbp row
 
 * output stage
 xmpo vcm pgate avdd avdd sg13_hv_pmos w=20u l=1u ng=1 as=6p ad=6p ps=40.6u pd=40.6u                 $ 2.5x xmpb1, about 30 uA quiescent with the divider

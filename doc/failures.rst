@@ -290,3 +290,33 @@ the diode of the bias core (xq1); the other five step runs and the earlier drawi
 The bench now runs with the 1 ns step limit of the channel, wake and supply-order benches in
 place of 2 ns, and the same run finishes with 0.823 V of highest Vce, 0.036 us of recovery and
 400 uA of drive (``signoff sim signoff/skarn.toml step --corner fast --at ifull=-200u``).
+
+Drawn bias: the start-up kick arrived late
+------------------------------------------
+
+With the first drawing of skarn_bias, the wake at +-400 uA at typical showed 2.00 V across every
+xq2 unit, 90 ns after bias_en, against the 1.5 V row. The kick node rises at the enable edge by
+charge sharing from kicksource, which is a node of a few femtofarads; the first drawing ran the
+kick through a Metal3 column at the block's edge, 58 fF in all, so it rose 68 ns late and xrd2
+lifted the xq2 collectors before xms2 held them. The start-up devices now sit at the ends of the
+rows next to each other, and the kick joins them through a short riser beside the rows. The
+bias bench alone gives 0.71 V at most across xq2 and the kick up at the edge.
+
+Drawn bias: narrow fingers moved vbn
+------------------------------------
+
+The first drawing made the vbn mirror one 14-finger nmosHV of 1 um fingers and the vbp mirror one
+34-finger pmosHV of 2 um fingers, in place of the schematic's single fingers of 2 um and 8 um.
+The narrow-width shift of the kit's hv nmos lowered vbn by 45 mV at slow (2 x 1 um against
+1 x 2 um at 7 uA, -40 C), so the core's nmos currents fell, and the slow bandwidth dropped from
+54.7 to 50.4 MHz with 0.91 dB of peaking (ac bench, slow). The vbn mirror is now single fingers of
+2 um and the vbp mirror two fingers of 4 um a device (1.8 mV from the 8 um finger at slow), and the
+slow bandwidth is back at 55.0 MHz with no peaking.
+
+Drawn bias: dummy fingers in a shared row
+-----------------------------------------
+
+Dummy fingers at the ends of a multi-finger row share its gate, so netgen kept them as devices
+with source and drain on the supply and the gate on vbp or vbn, which the schematic lacks. The
+dummies are now devices of their own with every terminal on the supply, which netgen drops as
+shorted.

@@ -251,3 +251,198 @@ schematics. Offset is the sigma of 20 mismatch samples with the fixed seeds of s
 Every row is met except the offset stretch target at fast, which is missed by 0.37 uA. The
 offset figure comes from the mismatch draws of each device in the extracted netlist, not from
 the placement. The centroids above remove gradients that these draws do not model.
+
+
+skarn_bias layout
+=================
+
+skarn_bias is drawn by layout/skarn_bias.py from the kit's PCells (npn13G2, pmosHV, nmosHV, rppd,
+rhigh, cmim, ptap1, ntap1 and via_stack). The block is a stack of bands, each with its own
+substrate or well tap. From the bottom up it holds the delta-Vbe array, the two capacitors of
+that loop, the matched resistors in two rows, the vcm buffer's resistors, two nmosHV rows, three
+pmosHV rows in one NWell and the Miller capacitor of the vcm buffer.
+
+Metal1 joins the devices, Metal2 carries the horizontal tracks on a 0.6 um pitch and Metal3 the
+stubs from the device pins to the tracks. Every net that leaves its band runs on a Metal3 column
+of its own to the right of the devices. The ten signal ports (vbp, vbn, vcp, vcn, vcm, hold,
+holdb, en, enb and clamp) are labelled on their columns at the top edge, which faces the bias
+inputs at the core's left edge. avss and avdd run on TopMetal2 straps at x = -3 and -8 um on the
+left, fed from every tap rail.
+
+The drawing is DRC clean with the kit's deck and matches its schematic in LVS (81 devices after
+netgen merges the parallel units and the series segments, 12 ports), with no LU.b or wide-metal
+violation in ``make rules``.
+
+.. image:: skarn_bias_layout.png
+   :width: 150
+
+The schematic follows the drawing in these places:
+
+- xq2 is eight unit npn13G2 in parallel, because the kit draws the area of each instance with
+  its own 10 % sigma whatever its Nx.
+- xr1 and xr2 are 2 and 12 segments of one 10.46 um unit. The ratio is 6.00 against 6.05 for
+  the single devices, which lowers vcm by 2 to 4 mV.
+- xrd1 and xrd2 are eight segments of 19.01 um each, 78.3 kOhm as before.
+- xrb is folded once (b = 1), at the resistance of the straight 77 um device.
+- The six estimated wire loads of the bias lines are gone from skarn_bias. skarn_afe keeps its
+  own loads on the same lines, which count the wiring from the bias to and across the core once.
+
+Area
+----
+
+The drawn bias measures 91 um by 289 um, 26,323 um2 (figure skarn_bias.area_um2 of
+``signoff run signoff/skarn_bias.toml``). The width fits the column of at most 100 um that the
+macro's floorplan leaves beside the core.
+
+Matching
+--------
+
+- xq1 is the middle unit of a 3 x 3 array whose other eight units are xq2, inside a ring of
+  sixteen dummy units tied to avss. xq3 stands outside the ring.
+- The segments of xr1 (A) and xr2 (B) read D B B B A B B B B B B A B B B D in one row, and those
+  of xrd1 (A) and xrd2 (B) read D A B B A A B B A A B B A A B B A D, with dummy segments (D) at
+  the ends tied to avss.
+- The vbp mirror (xmp1, xmp2, xmp3, xmp4, xmp6, xmtop and xmpbiasn) is one row of 4 um fingers,
+  each device two fingers placed symmetrically about xmdetp in the middle, with a dummy at each
+  end. The vbn mirror is one row of single 2 um fingers between two dummies.
+- xmla and xmlb share one 8-finger device with their drains in ABBA order.
+- xmsw1 and xmsw2, and the vcm buffer's input pair xmia and xmib, are placed side by side. Their
+  centroid distances are only recorded.
+
+The fingers keep the widths of the schematic's devices. A narrower finger moves the kit's hv
+nmos threshold by tens of millivolts (45 mV at slow between 2 x 1 um and 1 x 2 um), which shifts
+every current that the core mirrors from vbn.
+
+Centroid distances as printed by layout/skarn_bias.py on the committed drawing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Pair
+     - Distance (um)
+     - Limit (um)
+   * - npn
+     - xq1-xq2
+     - 0.00
+     - 1
+   * - r1_r2
+     - xr1-xr2
+     - 0.00
+     - 1
+   * - rd
+     - xrd1-xrd2
+     - 0.00
+     - 1
+   * - vbp
+     - xmp2 to each of xmp1, xmp3, xmp4, xmp6, xmtop, xmpbiasn, xmdetp
+     - 0.00
+     - 1
+   * - load
+     - xmla-xmlb
+     - 0.00
+     - 1
+   * - switches
+     - xmsw1-xmsw2
+     - 2.61
+     - recorded
+   * - buffer_pair
+     - xmia-xmib
+     - 4.59
+     - recorded
+
+Start-up kick
+-------------
+
+The kick node rises at the enable edge by charge sharing from kicksource, so it must stay light.
+xms2, xms3 and xms4 end the upper nmosHV row and xms1 and xms5 the lower pmosHV row, and the kick
+joins them through a riser beside the rows instead of a column (21 fF of wiring in all). The
+first drawing ran it through a column (58 fF), and the kick then came 68 ns late.
+
+Results on the extracted bias
+-----------------------------
+
+The bias's own row comes from ``signoff run signoff/skarn_bias.toml``, which ends SIGNOFF PASS.
+Its bench (benches/bias.sp) drives skarn_bias alone with ideal en and enb edges, the clamp line
+low, and the core's gate area on each bias line as a fixed capacitor (2.7 pF on vbp, 0.4 pF on
+vcp, 0.2 pF on vcm, hold and holdb, 0.15 pF on vcn and 0.1 pF on vbn). The limit of 1 us is the
+plan's row limit for the bias to settle from bias_en, whose design budget is 500 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bias bench, extracted bias)
+     - slow
+     - tt
+     - fast
+     - Limit
+   * - Start-up, vcm within 5 % after en (us)
+     - 0.608
+     - 0.395
+     - 0.268
+     - at most 1
+   * - vcm (V)
+     - 1.1598
+     - 1.1600
+     - 1.1586
+     - none
+   * - avdd current (uA)
+     - 90.4
+     - 132.4
+     - 187.9
+     - none
+
+The channel's figures below come from ``signoff sim signoff/skarn.toml BENCH --corner CORNER``
+with the extracted core and the extracted bias, against the sign-off run of commit ee35da1, in
+which the bias was a schematic with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - slow
+     - tt
+     - fast
+     - ee35da1 (slow, tt, fast)
+   * - Bias start-up (startup, us)
+     - 0.708
+     - 0.487
+     - 0.345
+     - 0.67, 0.46, 0.33
+   * - Bandwidth (ac, MHz)
+     - 55.0
+     - 62.3
+     - 74.0
+     - 54.7, 61.9, 73.6
+   * - vcm (ac, V)
+     - 1.1613
+     - 1.1622
+     - 1.1617
+     - 1.1635, 1.1651, 1.1654
+   * - Release excursion (wake, mV)
+     - 55.6
+     - 40.8
+     - 18.0
+     - 57.0, 46.7, 23.7
+   * - Settling (channel, us)
+     - 1.333
+     - 1.265
+     - 1.220
+     - 1.33, 1.26, 1.22
+   * - Buffer loop phase margin, common mode (stability, deg)
+     - 65.9
+     - 65.2
+     -
+     - 62.5 (worst of the common-mode loops), 58.0
+   * - Differential loop phase margin (stability, deg)
+     - 60.8
+     - 64.3
+     -
+     - 61.1, 64.5
+
+Every row of these benches is met. vcm is 2 to 4 mV lower because of the resistor ratio of
+6.00. The start-up takes 4 to 6 % longer with the drawn wiring. The input buffer's common-mode
+loop gains 7 deg at typical because vcm now carries 105 fF of drawn wiring in place of the
+estimated 10 fF; the same run of ee35da1 with 95 fF more on vcm gives 64.0 deg in place of
+58.0 deg. The stability bench keeps its schematic copy of the core, and ran at slow and
+typical only.

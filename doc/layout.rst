@@ -429,11 +429,11 @@ which the bias was a schematic with estimated wire loads.
      - 1.265
      - 1.220
      - 1.33, 1.26, 1.22
-   * - Buffer loop phase margin, common mode (stability, deg)
+   * - Common-mode and buffer loop phase margin, worst (stability, deg)
      - 65.9
      - 65.2
      -
-     - 62.5 (worst of the common-mode loops), 58.0
+     - 62.5, 58.0
    * - Differential loop phase margin (stability, deg)
      - 60.8
      - 64.3

@@ -444,5 +444,9 @@ Every row of these benches is met. vcm is 2 to 4 mV lower because of the resisto
 6.00. The start-up takes 4 to 6 % longer with the drawn wiring. The input buffer's common-mode
 loop gains 7 deg at typical because vcm now carries 105 fF of drawn wiring in place of the
 estimated 10 fF; the same run of ee35da1 with 95 fF more on vcm gives 64.0 deg in place of
-58.0 deg. The stability bench keeps its schematic copy of the core, and ran at slow and
-typical only.
+58.0 deg. The release excursion at fast falls from 23.7 to 18.0 mV. It does not come from the
+changed schematic (24.1 mV with the new schematic and the old netlists) nor from the drawn bias
+lines (22.8 mV with their capacitance added as loads to the old netlists). It comes from the
+drawn wiring of the vcm buffer's inner nodes, pgate alone carrying 134 fF: the same loads on the
+schematic give 19.9 mV. The stability bench keeps its schematic copy of the core, and ran at slow
+and typical only.

@@ -265,13 +265,12 @@ pmosHV rows in one NWell and the Miller capacitor of the vcm buffer.
 Metal1 joins the devices, Metal2 carries the horizontal tracks on a 0.6 um pitch and Metal3 the
 stubs from the device pins to the tracks. Every net that leaves its band runs on a Metal3 column
 of its own to the right of the devices. The ten signal ports (vbp, vbn, vcp, vcn, vcm, hold,
-holdb, en, enb and clamp) are labelled on their columns at the top edge, which faces the bias
-inputs at the core's left edge. avss and avdd run on TopMetal2 straps at x = -3 and -8 um on the
-left, fed from every tap rail.
+holdb, en, enb and clamp) are labelled on their columns at the top edge. avss and avdd run on
+TopMetal2 straps at x = -3 and -8 um on the left, fed from every tap rail.
 
-The drawing is DRC clean with the kit's deck and matches its schematic in LVS (81 devices after
-netgen merges the parallel units and the series segments, 12 ports), with no LU.b or wide-metal
-violation in ``make rules``.
+The drawing is DRC clean with the kit's deck and matches its schematic in LVS (81 devices as
+netgen counts them after merging, 12 ports), with no LU.b or wide-metal violation in
+``make rules``.
 
 .. image:: skarn_bias_layout.png
    :width: 150

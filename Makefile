@@ -10,6 +10,9 @@ LS_GDS    := build/gds/skarn_ls.gds
 LS_PEX    := build/pex/skarn_ls.spice
 PINTIE_GDS := build/gds/skarn_pintie.gds
 PINTIE_PEX := build/extracted/skarn_pintie.spice
+BIAS_GDS  := build/gds/skarn_bias.gds
+BIAS_PEX  := build/pex/skarn_bias.spice
+PEX       := $(CORE_PEX) $(BIAS_PEX) $(LS_PEX) $(PINTIE_PEX)
 
 .PHONY: all seq probes nodesets test channel model plots clean gds pex rules picture crossings supplies rejection inbuf flow coa twins model-speed
 
@@ -22,12 +25,12 @@ seq: $(SEQ_BUILD)/skarn_seq.spice
 probes: build/probes/channel.save.inc build/probes/afe.save.inc
 
 # the operating point of the skarn_afe benches is seeded from the settled start-up transient, on the
-# netlists that each bench simulates: the extracted core for the benches, the schematic core with the
-# extracted pin ties for the stability bench's own copy of the core, and the schematic for the open
-# loop outside CI; the three corners run at once
+# netlists that each bench simulates: the drawn blocks extracted for the benches, the schematic core
+# with the other drawn blocks extracted for the stability bench's own copy of the core, and the
+# schematic for the open loop outside CI; the three corners run at once
 nodesets: build/nodeset.inc build/nodeset_stability.inc build/nodeset_schematic.inc
 
-build/nodeset.inc: $(SPICE) $(CORE_PEX) $(LS_PEX) $(PINTIE_PEX) benches/startup.sp benches/sources.inc scripts/nodesets.tcl
+build/nodeset.inc: $(SPICE) $(PEX) benches/startup.sp benches/sources.inc scripts/nodesets.tcl
 	pids=""; for corner in tt slow fast; do \
 	  signoff sim signoff/skarn.toml startup --corner $$corner --out build/nodesets/$$corner > build/nodesets.$$corner.log 2>&1 & \
 	  pids="$$pids $$!"; \
@@ -35,7 +38,7 @@ build/nodeset.inc: $(SPICE) $(CORE_PEX) $(LS_PEX) $(PINTIE_PEX) benches/startup.
 	for pid in $$pids; do wait $$pid || exit 1; done
 	tclsh scripts/nodesets.tcl $(foreach corner,tt slow fast,build/nodesets/$(corner)/spec/startup/$(corner)/startup_nodes.ic) $@
 
-build/nodeset_stability.inc: $(SPICE) $(LS_PEX) $(PINTIE_PEX) benches/startup.sp benches/sources.inc scripts/nodesets.tcl
+build/nodeset_stability.inc: $(SPICE) $(BIAS_PEX) $(LS_PEX) $(PINTIE_PEX) benches/startup.sp benches/sources.inc scripts/nodesets.tcl
 	pids=""; for corner in tt slow fast; do \
 	  signoff sim -D core_layout= -D core_extracted= signoff/skarn.toml startup --corner $$corner --out build/nodesets_stability/$$corner > build/nodesets_stability.$$corner.log 2>&1 & \
 	  pids="$$pids $$!"; \
@@ -52,7 +55,7 @@ build/nodeset_schematic.inc: $(SPICE) benches/startup.sp benches/sources.inc scr
 	tclsh scripts/nodesets.tcl $(foreach corner,tt slow fast,build/nodesets_schematic/$(corner)/spec/startup/$(corner)/startup_nodes.ic) $@
 
 # the drawn blocks as the channel's benches simulate them
-pex: $(CORE_PEX) $(LS_PEX) $(PINTIE_PEX)
+pex: $(PEX)
 
 build/extracted/skarn_core.spice: $(CORE_GDS) $(SPICE)
 	signoff extract -D core_netlist= signoff/skarn_core.toml skarn_core
@@ -72,14 +75,21 @@ $(LS_PEX): build/extracted/skarn_ls.spice
 $(PINTIE_PEX): $(PINTIE_GDS) spice/skarn_pintie.spice
 	signoff extract signoff/skarn_pintie.toml skarn_pintie
 
-# the extracted core comes last, so that its flat devices and nets are the ones probed
-build/probes/channel.save.inc: $(SPICE) $(CORE_PEX) scripts/vce_probes.tcl
-	mkdir -p build/probes
-	tclsh scripts/vce_probes.tcl skarn_channel xdut build/probes/channel $(SPICE) $(CORE_PEX)
+build/extracted/skarn_bias.spice: $(BIAS_GDS) $(SPICE)
+	signoff extract -D bias_netlist= signoff/skarn_bias.toml skarn_bias
 
-build/probes/afe.save.inc: $(SPICE) $(CORE_PEX) scripts/vce_probes.tcl
+$(BIAS_PEX): build/extracted/skarn_bias.spice scripts/extracted_core.tcl
+	mkdir -p build/pex
+	tclsh scripts/extracted_core.tcl $< $@
+
+# the extracted core and bias come last, so that their flat devices and nets are the ones probed
+build/probes/channel.save.inc: $(SPICE) $(PEX) scripts/vce_probes.tcl
 	mkdir -p build/probes
-	tclsh scripts/vce_probes.tcl skarn_afe xdut build/probes/afe $(SPICE) $(CORE_PEX)
+	tclsh scripts/vce_probes.tcl skarn_channel xdut build/probes/channel $(SPICE) $(PEX)
+
+build/probes/afe.save.inc: $(SPICE) $(PEX) scripts/vce_probes.tcl
+	mkdir -p build/probes
+	tclsh scripts/vce_probes.tcl skarn_afe xdut build/probes/afe $(SPICE) $(PEX)
 
 $(SEQ_BUILD)/skarn_seq.blif: rtl/skarn_seq.sv scripts/synth_seq.tcl
 	mkdir -p $(SEQ_BUILD)
@@ -119,11 +129,15 @@ flow:
 inbuf:
 	tclsh spice/core/skarn_inbuf.tcl spice/core/skarn_inbuf.spice
 
-gds: $(CORE_GDS) $(LS_GDS) $(PINTIE_GDS)
+gds: $(CORE_GDS) $(BIAS_GDS) $(LS_GDS) $(PINTIE_GDS)
 
 $(CORE_GDS): layout/skarn_core.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/skarn_core.py $@
+
+$(BIAS_GDS): layout/skarn_bias.py layout/centroid.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/skarn_bias.py $@
 
 $(LS_GDS): layout/skarn_ls.py layout/centroid.py
 	mkdir -p build/gds
@@ -134,8 +148,9 @@ $(PINTIE_GDS): layout/skarn_pintie.py
 	$(PYTHON_EXE) layout/skarn_pintie.py $@
 
 # the project's own measurement of LU.b and the wide-metal spacing rules on the drawn blocks
-rules: $(CORE_GDS) $(LS_GDS) $(PINTIE_GDS)
+rules: $(CORE_GDS) $(BIAS_GDS) $(LS_GDS) $(PINTIE_GDS)
 	$(PYTHON_EXE) layout/rules.py $(CORE_GDS) skarn_core --check
+	$(PYTHON_EXE) layout/rules.py $(BIAS_GDS) skarn_bias --check
 	$(PYTHON_EXE) layout/rules.py $(LS_GDS) skarn_ls --check
 	$(PYTHON_EXE) layout/rules.py $(PINTIE_GDS) skarn_pintie --check
 
@@ -143,10 +158,12 @@ rules: $(CORE_GDS) $(LS_GDS) $(PINTIE_GDS)
 twins: $(CORE_PEX)
 	tclsh scripts/twin_nets.tcl $(CORE_PEX)
 
-picture: $(CORE_GDS) $(LS_GDS) $(PINTIE_GDS)
+picture: $(CORE_GDS) $(BIAS_GDS) $(LS_GDS) $(PINTIE_GDS)
 	$(PYTHON_EXE) layout/picture.py $(CORE_GDS) doc/skarn_core_layout.png --width 500
 	$(PYTHON_EXE) layout/picture.py $(LS_GDS) doc/skarn_ls_layout.png --width 500
 	$(PYTHON_EXE) layout/picture.py $(PINTIE_GDS) doc/skarn_pintie_layout.png --width 400
+picture: $(CORE_GDS) $(BIAS_GDS)
+	$(PYTHON_EXE) layout/picture.py $(BIAS_GDS) doc/skarn_bias_layout.png --width 250
 
 # runs recorded outside CI (see doc/verification.rst): each block's shortest bench at the crossings of
 # the corners, and the channel with either supply order and with pin current during power-up

@@ -300,6 +300,36 @@ check_error extracted_core_no_capacitance {extracted_core [string map {"C1 a avs
 check_error extracted_core_no_transistor {extracted_core [string map {"npn13g2 nx=4" "pnpmpa a=1p"} $magic]} "*no npn13G2*"
 check_error extracted_core_missing {exec tclsh scripts/extracted_core.tcl $scratch/absent.spice $scratch/core.spice} "*cannot read*"
 
+# operating-point hints of the three corners
+proc ic_file {name nodes} {
+  global scratch
+  set lines {"* settled state"}
+  dict for {node value} $nodes { lappend lines ".ic v($node) = $value" }
+  write_file $scratch/$name.ic "[join $lines "\n"]\n"
+  return $scratch/$name.ic
+}
+proc ic_set {extra shift} {
+  set nodes {}
+  for {set n 0} {$n < 10} {incr n} { dict set nodes xdut.n$n [expr {0.1 * $n + $shift}] }
+  return [dict merge $nodes $extra]
+}
+proc nodeset_line {path node} {
+  set channel [open $path r]
+  set lines [split [read $channel] "\n"]
+  close $channel
+  set found [lsearch -inline -glob $lines ".nodeset v($node)=*"]
+  return [string range $found [string length ".nodeset v($node)="] end]
+}
+set corner_ic {}
+foreach {corner shift} {tt 0.0 slow 0.1 fast -0.2} {
+  lappend corner_ic [ic_file corner_$corner [ic_set [list xdut.xbias.base 0.5] $shift]]
+}
+exec tclsh scripts/nodesets.tcl {*}$corner_ic $scratch/plain.inc
+check nodeset_corners {nodeset_line $scratch/plain.inc xdut.n2} "{0.2 + nodeset_slow * 0.1 + nodeset_fast * -0.2}"
+check nodeset_flat {nodeset_line $scratch/plain.inc xdut.xbias.base} 0.5
+check_error nodeset_missing {exec tclsh scripts/nodesets.tcl {*}[lrange $corner_ic 0 1] $scratch/absent.ic $scratch/none.inc} "*cannot read*"
+check_error nodeset_arguments {exec tclsh scripts/nodesets.tcl {*}$corner_ic} "*usage*"
+
 # the input buffer as its generator writes it
 exec tclsh spice/core/skarn_inbuf.tcl $scratch/skarn_inbuf.spice
 check inbuf_generated {expr {[read_text $scratch/skarn_inbuf.spice] eq [read_text spice/core/skarn_inbuf.spice]}} 1

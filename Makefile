@@ -27,7 +27,9 @@ probes: build/probes/channel.save.inc build/probes/afe.save.inc
 # the operating point of the skarn_afe benches is seeded from the settled start-up transient, on the
 # netlists that each bench simulates: the drawn blocks extracted for the benches, the schematic core
 # with the other drawn blocks extracted for the stability bench's own copy of the core, and the
-# schematic for the open loop outside CI; the three corners run at once
+# schematic for the open loop outside CI; the three corners run at once. A missed row of the startup
+# bench does not stop the build, which needs only its settled state, and nodesets.tcl fails on a run
+# that left none
 nodesets: build/nodeset.inc build/nodeset_stability.inc build/nodeset_schematic.inc
 
 build/nodeset.inc: $(SPICE) $(PEX) benches/startup.sp benches/sources.inc scripts/nodesets.tcl
@@ -35,7 +37,7 @@ build/nodeset.inc: $(SPICE) $(PEX) benches/startup.sp benches/sources.inc script
 	  signoff sim signoff/skarn.toml startup --corner $$corner --out build/nodesets/$$corner > build/nodesets.$$corner.log 2>&1 & \
 	  pids="$$pids $$!"; \
 	done; \
-	for pid in $$pids; do wait $$pid || exit 1; done
+	for pid in $$pids; do wait $$pid || true; done
 	tclsh scripts/nodesets.tcl $(foreach corner,tt slow fast,build/nodesets/$(corner)/spec/startup/$(corner)/startup_nodes.ic) $@
 
 build/nodeset_stability.inc: $(SPICE) $(BIAS_PEX) $(LS_PEX) $(PINTIE_PEX) benches/startup.sp benches/sources.inc scripts/nodesets.tcl
@@ -43,7 +45,7 @@ build/nodeset_stability.inc: $(SPICE) $(BIAS_PEX) $(LS_PEX) $(PINTIE_PEX) benche
 	  signoff sim -D core_layout= -D core_extracted= signoff/skarn.toml startup --corner $$corner --out build/nodesets_stability/$$corner > build/nodesets_stability.$$corner.log 2>&1 & \
 	  pids="$$pids $$!"; \
 	done; \
-	for pid in $$pids; do wait $$pid || exit 1; done
+	for pid in $$pids; do wait $$pid || true; done
 	tclsh scripts/nodesets.tcl $(foreach corner,tt slow fast,build/nodesets_stability/$(corner)/spec/startup/$(corner)/startup_nodes.ic) $@
 
 build/nodeset_schematic.inc: $(SPICE) benches/startup.sp benches/sources.inc scripts/nodesets.tcl
@@ -51,7 +53,7 @@ build/nodeset_schematic.inc: $(SPICE) benches/startup.sp benches/sources.inc scr
 	  signoff sim signoff/skarn.toml startup --corner $$corner --schematic --out build/nodesets_schematic/$$corner > build/nodesets_schematic.$$corner.log 2>&1 & \
 	  pids="$$pids $$!"; \
 	done; \
-	for pid in $$pids; do wait $$pid || exit 1; done
+	for pid in $$pids; do wait $$pid || true; done
 	tclsh scripts/nodesets.tcl $(foreach corner,tt slow fast,build/nodesets_schematic/$(corner)/spec/startup/$(corner)/startup_nodes.ic) $@
 
 # the drawn blocks as the channel's benches simulate them

@@ -12,7 +12,9 @@ xbias vbp vbn vcp vcn vcm hold holdb en enb clampa avdd avss skarn_bias
 xcore inp inn outp outn outp outn vbp vbn vcp vcn vcm hold holdb clampa clampb avdd avss skarn_core
 xpintie inp inn holdb avss skarn_pintie
 
-* estimated wire loads, bias lines from skarn_bias and across the core, counted here only
+* estimated wire loads of the lines between the blocks, counted here only; they were sized for the
+* bias lines' run across the core too, which the core's extraction now holds as well, and stay
+* until the macro's extraction gives their values
 xwvbp vbp avss cparasitic c=20f
 xwvbn vbn avss cparasitic c=20f
 xwvcp vcp avss cparasitic c=15f

@@ -211,10 +211,12 @@ Electrical characteristics
 
 Each figure is the worst over the settings that its bench runs at that corner (for example
 both signs of a full-scale wake). Slow is ss with wcs passives and HBT at 2.375 V and -40 C;
-fast is ff with bcs passives and HBT at 2.625 V and 105 C. "extracted core" means skarn_core
-as the netlist extracted from its layout, with the other blocks as schematics; "schematic
-copy" means the stability bench's own copy of the core with its loop joints; "model" means the
-model's own run with the parameters from that corner's transistors.
+fast is ff with bcs passives and HBT at 2.625 V and 105 C. "extracted" means skarn_core,
+skarn_bias, skarn_ls and skarn_pintie as the netlists extracted from their layouts, with the
+sequencer as its Yosys gate netlist; "schematic copy" means the stability bench's own copy of
+the core with its loop joints, with the other blocks extracted; "model" means the model's own
+run with the parameters from that corner's transistors, and "model and extracted" its
+comparison with the transistors on records that no fit uses.
 
 .. include:: electrical.inc.rst
 

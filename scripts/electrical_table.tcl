@@ -44,30 +44,33 @@ proc electrical::worst {values row corner sense} {
 
 # label, row, sense (the worse direction), format, unit, netlist
 set electrical::rows {
-  {"transimpedance, +-400 uA" transimpedance max %.3f kOhm "extracted core"}
-  {"-3 dB bandwidth" bandwidth min %.1f MHz "extracted core"}
-  {"peaking" peaking max %.2f dB "extracted core"}
-  {"THD, 1 MHz, 400 uA peak" thd max %.1f dB "extracted core"}
-  {"dynamic range, 1 kHz to 20 MHz" dynamic_range min %.1f dB "extracted core"}
-  {"active power" active_power max %.2f mW "extracted core"}
-  {"power-down current" powerdown_current max %.3f uA "extracted core"}
-  {"output common mode reference" vcm max %.3f V "extracted core"}
-  {"settling to 1 % after en, 200 uA" settling max %.2f us "extracted core"}
-  {"READY after en" ready max %.2f us "extracted core"}
-  {"READY after settling, +-400 uA" ready_after_settle_full_scale min %.2f us "extracted core"}
-  {"highest npn13G2 Vce" vce_max max %.2f V "extracted core"}
-  {"wrong-sign output after the clamp release, +-400 uA" release_excursion max %.1f mV "extracted core"}
-  {"common-mode input to differential output, 10 MHz" cm_to_dm_rejection min %.1f dB "extracted core"}
-  {"output drive at +-800 uA, each Rf" peak_drive min %.0f uA "extracted core"}
-  {"recovery from +-800 uA" overload_recovery max %.2f us "extracted core"}
-  {"offset sigma, 20 samples" offset_sigma max %.2f uA "extracted core"}
-  {"offset sigma, 20 samples, extreme corners" offset_sigma_corners max %.2f uA "extracted core"}
+  {"transimpedance, +-400 uA" transimpedance max %.3f kOhm "extracted"}
+  {"-3 dB bandwidth" bandwidth min %.1f MHz "extracted"}
+  {"peaking" peaking max %.2f dB "extracted"}
+  {"THD, 1 MHz, 400 uA peak" thd max %.1f dB "extracted"}
+  {"dynamic range, 1 kHz to 20 MHz" dynamic_range min %.1f dB "extracted"}
+  {"active power" active_power max %.2f mW "extracted"}
+  {"power-down current" powerdown_current max %.3f uA "extracted"}
+  {"output common mode reference" vcm max %.3f V "extracted"}
+  {"settling to 1 % after en, 200 uA" settling max %.2f us "extracted"}
+  {"READY after en" ready max %.2f us "extracted"}
+  {"READY after settling, +-400 uA" ready_after_settle_full_scale min %.2f us "extracted"}
+  {"highest npn13G2 Vce" vce_max max %.2f V "extracted"}
+  {"wrong-sign output after the clamp release, +-400 uA" release_excursion max %.1f mV "extracted"}
+  {"common-mode input to differential output, 10 MHz" cm_to_dm_rejection min %.1f dB "extracted"}
+  {"output drive at +-800 uA, each Rf" peak_drive min %.0f uA "extracted"}
+  {"recovery from +-800 uA" overload_recovery max %.2f us "extracted"}
+  {"offset sigma, 20 samples" offset_sigma max %.2f uA "extracted"}
+  {"offset sigma, 20 samples, extreme corners" offset_sigma_corners max %.2f uA "extracted"}
   {"differential loop phase margin" loop_phase_margin min %.1f deg "schematic copy"}
   {"common-mode and buffer loop phase margin" cm_phase_margin min %.1f deg "schematic copy"}
-  {"bias start-up" bias_startup max %.2f us "extracted core"}
+  {"bias start-up" bias_startup max %.2f us "extracted"}
   {"model bandwidth" model_bw min %.1f MHz "model"}
   {"model bandwidth error against the transistors" model_bandwidth max %.2f % "model"}
   {"model THD, 1 MHz, 400 uA peak" model_thd max %.1f dB "model"}
+  {"model against the transistors, +-100 uA steps" model_step_error max %.2f % "model and extracted"}
+  {"model against the transistors, 5 MHz sine" model_sine_error max %.2f % "model and extracted"}
+  {"model HD3 against the transistors', 2 MHz" model_hd3_error max %.2f dB "model and extracted"}
 }
 
 proc electrical::table {values run} {

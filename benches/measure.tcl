@@ -255,7 +255,12 @@ proc measure::delayed_loop {wu wp delay w} {
   return [c_div $loop [c_add {1.0 0.0} $loop]]
 }
 
+# the misfit, or a large value outside a factor of four of the first guess on any parameter
 proc measure::loop_misfit {points x} {
+  variable loop_start
+  foreach value $x first $loop_start {
+    if {abs($value - $first) > log(4.0)} { return 1e30 }
+  }
   lassign $x log_wu log_wp log_delay
   set sum 0.0
   foreach {w measured} $points {
@@ -267,7 +272,8 @@ proc measure::loop_misfit {points x} {
 }
 
 # wu, wp and the delay of that loop, fitted to a response in magnitude and phase up to a frequency
-# by a simplex search over their logarithms from a first guess, for a fixed count of iterations;
+# by a simplex search over their logarithms from a first guess, within a factor of four of it, for
+# a fixed count of iterations;
 # rows of frequency and the response's real and imaginary parts, taken relative to the magnitude of
 # the first row with the sign of its real part
 proc measure::loop_fit {rows wu wp delay f_max {iterations 200}} {
@@ -284,7 +290,9 @@ proc measure::loop_fit {rows wu wp delay f_max {iterations 200}} {
   if {[llength $points] < 6} { fail "fewer than three points up to $f_max Hz" }
 
   # restarted about the best point with smaller steps, since a simplex can collapse early
+  variable loop_start
   set best [list [expr {log($wu)}] [expr {log($wp)}] [expr {log($delay)}]]
+  set loop_start $best
   foreach size {0.2 0.05 0.01} {
     set simplex [list [list [loop_misfit $points $best] $best]]
     foreach axis {0 1 2} {

@@ -468,6 +468,8 @@ lassign [measure::loop_fit $rows 2.0e8 5.0e8 1.2e-9 75e6] wu wp delay
 check loop_fit_low {expr {abs($wu / 2.6e8 - 1) < 0.005 && abs($wp / 6.0e8 - 1) < 0.005 && abs($delay / 0.8e-9 - 1) < 0.005}} 1
 lassign [measure::loop_fit $rows 3.2e8 7.5e8 0.5e-9 75e6] wu wp delay
 check loop_fit_high {expr {abs($wu / 2.6e8 - 1) < 0.005 && abs($wp / 6.0e8 - 1) < 0.005 && abs($delay / 0.8e-9 - 1) < 0.005}} 1
+lassign [measure::loop_fit $rows 0.5e8 6.0e8 0.8e-9 75e6] wu wp delay
+check loop_fit_bounded {expr {$wu <= 4.0 * 0.5e8 * 1.0001}} 1
 check_error loop_fit_guess {measure::loop_fit $rows 2.0e8 -5.0e8 1.2e-9 75e6} "*not positive*"
 check_error loop_fit_few_points {measure::loop_fit $rows 2.0e8 5.0e8 1.2e-9 1.05e5} "*fewer than three*"
 check_error loop_fit_short_row {measure::loop_fit {{1e5 -2000.0 0.0} {1e6 -2000.0}} 2.0e8 5.0e8 1.2e-9 75e6} "*real and imaginary*"

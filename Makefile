@@ -162,10 +162,9 @@ twins: $(CORE_PEX)
 
 picture: $(CORE_GDS) $(BIAS_GDS) $(LS_GDS) $(PINTIE_GDS)
 	$(PYTHON_EXE) layout/picture.py $(CORE_GDS) doc/skarn_core_layout.png --width 500
+	$(PYTHON_EXE) layout/picture.py $(BIAS_GDS) doc/skarn_bias_layout.png --width 250
 	$(PYTHON_EXE) layout/picture.py $(LS_GDS) doc/skarn_ls_layout.png --width 500
 	$(PYTHON_EXE) layout/picture.py $(PINTIE_GDS) doc/skarn_pintie_layout.png --width 400
-picture: $(CORE_GDS) $(BIAS_GDS)
-	$(PYTHON_EXE) layout/picture.py $(BIAS_GDS) doc/skarn_bias_layout.png --width 250
 
 # runs recorded outside CI (see doc/verification.rst): each block's shortest bench at the crossings of
 # the corners, and the channel with either supply order and with pin current during power-up

@@ -9,6 +9,9 @@ vclamp clamp 0 0
 iin inn inp dc 0 ac 1
 xdut inp inn outp outn bias_en clamp avdd 0 dvdd 0 skarn_afe
 
+* ngspice has no noise analysis with KLU, which the configuration sets
+.option sparse
+
 .control
 op
 let iavdd_ma = -i(vavdd) * 1e3

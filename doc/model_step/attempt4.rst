@@ -22,3 +22,6 @@ step also stalls near -1 V, where the output stage meets its swing at 2.375 V, w
 the model holds and which the windup fit then absorbs. A cubic that sits where the transistors'
 distortion arises, in the input buffer's class-AB copies ahead of node a, with node a as a
 state of its own, is the next model; it is not built.
+
+In the clean-clone CI of commit 0e38135, with the bias, level shifters and pin ties extracted as
+well, the step error was 7.07 %, 4.78 % and 3.54 % at slow, tt and fast.

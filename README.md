@@ -188,29 +188,32 @@ On a fresh machine with the IHP SG13G2 kit under $PDK_ROOT:
     make channel      # builds the sequencer netlist and runs the channel at the typical corner
     make test         # the measurement tests, the layout rule tests and `make rules`, then
                       # `signoff run` on every configuration in signoff/
-    make gds          # draws the core and the level shifter: build/gds/skarn_core.gds, skarn_ls.gds
-    make pex          # extracts both for the benches: build/pex/skarn_core.spice, skarn_ls.spice
+    make gds          # draws the core, bias, level shifter and pin ties in build/gds
+    make pex          # extracts them for the benches (build/pex, and build/extracted for the pin ties)
     make inbuf        # types out the input buffer's rows of unit npn13G2 (spice/core/skarn_inbuf.spice)
-    make rules        # LU.b and the wide-metal spacing rules measured on the drawn core
-    make picture      # doc/skarn_core_layout.png and doc/skarn_ls_layout.png, from the drawings
+    make rules        # LU.b and the wide-metal spacing rules measured on each drawn block
+    make picture      # the pictures of the drawn blocks in doc/, from the drawings
     make crossings    # outside CI: ac, startup and channel at the crossings of the corners
     make twins        # wiring capacitance of each twin net pair of the extracted core
     make supplies     # outside CI: the channel with each supply order, ramp and pin current at power-up
     make rejection    # outside CI: avdd ripple rejection at zero and full-scale input, and 20 samples at tt
     make coa          # outside CI: the core's amplifier open loop
     make model        # the model bench at the typical corner
+    make model-speed  # outside CI: the model's and the transistors' simulated us per second at tt
     make flow         # the sequencer through the stock OpenROAD flow, in build/flow
     make plots        # the datasheet's plots (doc/img) from a sign-off run's records, with gnuplot
 
 `make` alone builds everything that the benches include: the sequencer synthesised by Yosys
 to sg13g2_stdcell and written as a SPICE subcircuit (build/skarn_seq), the Vce probe lists of
-the transient benches (build/probes, walked on the extracted core), the drawn core
+the transient benches (build/probes, walked on the extracted core and bias), the drawn core
 (build/gds/skarn_core.gds, by layout/skarn_core.py in $PYTHON_EXE with the klayout module), its
-extracted netlist (build/pex/skarn_core.spice), the drawn level shifter and its extracted netlist
+extracted netlist (build/pex/skarn_core.spice), the drawn bias and its extracted netlist
+(build/gds/skarn_bias.gds by layout/skarn_bias.py, build/pex/skarn_bias.spice, with the
+npn13G2 self-heating switched off as on the core), the drawn level shifter and its extracted netlist
 (build/gds/skarn_ls.gds by layout/skarn_ls.py, build/pex/skarn_ls.spice), the drawn pin ties
 (build/gds/skarn_pintie.gds, by layout/skarn_pintie.py) with their extracted netlist
 (build/extracted/skarn_pintie.spice) and the operating-point hints of the skarn_afe benches, from
-the startup bench at each corner, once on the extracted core (build/nodeset.inc), once on the
+the startup bench at each corner, once on the extracted blocks (build/nodeset.inc), once on the
 schematic core with the other drawn blocks extracted for the stability bench's copy
 (build/nodeset_stability.inc) and once on the schematic for the open loop outside CI
 (build/nodeset_schematic.inc).
@@ -230,12 +233,12 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pend
 |---|---|
 | spice/ | hand-written subcircuits: skarn_bias, skarn_ls, skarn_pintie, skarn_core, skarn_afe, skarn_channel |
 | spice/core/ | the sub-blocks of skarn_core, hand-written, except skarn_inbuf.spice, which skarn_inbuf.tcl beside it writes |
-| layout/ | skarn_core.py (the drawn core, which prints its centroid table), skarn_ls.py (the drawn level shifter), skarn_pintie.py (the drawn pin ties), centroid.py (centroid distances of the matched groups), rules.py (LU.b and wide-metal spacing), picture.py |
+| layout/ | skarn_core.py (the drawn core), skarn_bias.py (the drawn bias), skarn_ls.py (the drawn level shifter), skarn_pintie.py (the drawn pin ties), each of which prints its centroid table, centroid.py (centroid distances of the matched groups), rules.py (LU.b and wide-metal spacing), picture.py |
 | rtl/ | skarn_seq.sv, the wake sequencer |
 | model/ | skarn_channel.sv, the real-number model of the channel |
 | flow/ | the OpenROAD flow configuration of skarn_seq: design configuration, constraints, routing tracks and the final timing script |
-| benches/ | ngspice decks, their Tcl post scripts, the measurement library (measure.tcl), the model and logic command benches with their Icarus testbenches (model_bench.sv, logic/), and outside_ci.toml for the runs kept outside CI |
+| benches/ | ngspice decks (among them bias.sp, level_shift.sp and pintie.sp for the drawn blocks' own configurations), their Tcl post scripts, the measurement library (measure.tcl), the model, model speed and logic command benches with their Icarus testbenches (model_bench.sv, logic/), and outside_ci.toml for the runs kept outside CI |
 | scripts/ | synthesis (synth_seq.tcl), gate netlist to SPICE (blif2spice.tcl), Vce probe lists (vce_probes.tcl), nodesets (nodesets.tcl), the extracted core for the benches (extracted_core.tcl), the OpenROAD flow and its report readers (flow.tcl, flow_reports.tcl), the datasheet's electrical table (electrical_table.tcl) and plots (plots.gp), the twin-net capacitance (twin_nets.tcl) |
-| signoff/ | skarn.toml (kind models), skarn_core.toml (the drawn core, kind analog), skarn_ls.toml (the drawn level shifter, kind analog), skarn_pintie.toml (the drawn pin ties, kind analog), the locked limits (skarn.limits.toml) and the pending list |
+| signoff/ | skarn.toml (kind models), skarn_core.toml (the drawn core, kind analog), skarn_bias.toml (the drawn bias, kind analog), skarn_ls.toml (the drawn level shifter, kind analog), skarn_pintie.toml (the drawn pin ties, kind analog), the locked limits (skarn.limits.toml) and the pending list |
 | tests/ | run.tcl for the measurement code, the report readers and the stability bench's copies (with logic_test.tcl, wake_test.tcl and twin_nets_test.tcl), rules_test.py for the rule measurement, faults/ for planted faults |
-| doc/ | datasheet, layout document, design review, design failures, verification runs outside CI, the layout picture (generated by `make picture`) |
+| doc/ | datasheet, layout document, design review, design failures, verification runs outside CI, the recorded attempts of the rows out of reach (core_area/, model_step/), the layout pictures (generated by `make picture`) |

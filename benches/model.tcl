@@ -120,10 +120,12 @@ proc model_third_harmonic {root folder parameters settings frequency b3} {
   return [measure::harmonic_db $times $values $frequency 3]
 }
 
+# the decks keep ngspice's default solver, since with KLU the level shifters' off state gave
+# singular-matrix warnings, which the run takes as failures
 proc deck {path title body} {
   global env root
   set text "$title\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
-  append text ".include $root/spice/skarn_afe.spice\n.include $root/benches/sources.inc\n$body"
+  append text ".include $root/spice/skarn_afe.spice\n.include $root/benches/sources.inc\n.option sparse\n$body"
   write_text $path $text
 }
 

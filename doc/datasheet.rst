@@ -513,21 +513,30 @@ resistors fill six bands of the core's width.
 .. image:: skarn_core_layout.png
    :width: 300
 
+The bias (layout/skarn_bias.py, 91 um by 289 um, with the delta-Vbe pair as a 3 x 3 array
+inside a ring of dummies and its resistors interleaved), the level shifter (layout/skarn_ls.py,
+39.3 um by 21.0 um, the latch's halves mirrored) and the pin ties (layout/skarn_pintie.py,
+56.2 um by 41.7 um, the two pins' halves mirrored about the equalizer) are drawn too, each DRC
+clean and matched in LVS by its own configuration (layout document). The level shifter has one
+ground, because the standard cells and every NMOS tap the one p substrate: dvss and avss are one
+net inside the channel, and a chip may bring them out as two pins of that net. The blocks are
+not yet placed together as one macro.
+
 Limitations
 -----------
 
 - Every npn13G2 is simulated with selft=0, because the kit's self-heating network returns
   NaN in ngspice at zero current and in overload. The hottest device dissipates about
   0.3 mW, about 3 K of self-heating.
-- The extracted netlist holds wiring capacitance only, with no wire resistance. The stability
+- The extracted netlists hold wiring capacitance only, with no wire resistance. The stability
   bench runs on a schematic copy of the core without wiring, because it needs the loop joints
-  that the drawn core does not bring out.
-- The untrimmed offset misses the 2 uA stretch target on the extracted core at fast (2.37 uA
-  sigma over 20 samples; 1.65 uA at slow and 1.97 uA at typical).
+  that the drawn core does not bring out. The wiring between the blocks is an estimate until the
+  macro is drawn.
 - A full-scale step with 2 ns edges slews and overshoots by about a quarter of the step (see
   the step plot above).
 - The drawn core is 248.6 um by 368.5 um, against a floorplan of 250 um by 250 um.
 - The output common mode follows avdd ripple above 1 MHz; only the differential output is
   specified.
-- The model has no noise, offset or supply rejection, and its distortion is the static cubic
-  term alone.
+- The model has no noise, offset or supply rejection. Its +-100 uA steps differ from the
+  transistors' by up to 7 % of the step at slow, and its 2 MHz third harmonic is 6.3 dB above
+  the transistors' at fast (section "Model").

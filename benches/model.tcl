@@ -21,6 +21,7 @@ set sine_amplitude 200e-6
 set sine_frequency 5e6
 set fit_frequency 1e6
 set check_frequency 2e6
+set sine_settle 0.2e-6
 
 proc fail {message} {
   puts stderr "model: $message"
@@ -120,12 +121,10 @@ proc model_third_harmonic {root folder parameters settings frequency b3} {
   return [measure::harmonic_db $times $values $frequency 3]
 }
 
-# the decks keep ngspice's default solver, since with KLU the level shifters' off state gave
-# singular-matrix warnings, which the run takes as failures
 proc deck {path title body} {
   global env root
   set text "$title\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
-  append text ".include $root/spice/skarn_afe.spice\n.include $root/benches/sources.inc\n.option sparse\n$body"
+  append text ".include $root/spice/skarn_afe.spice\n.include $root/benches/sources.inc\n$body"
   write_text $path $text
 }
 
@@ -202,8 +201,12 @@ set root [pwd]
 set dir $env(SIGNOFF_DIR)
 
 # transfer curve, output common mode and small signal
+# the transfer curve and the wake keep ngspice's default solver, since with KLU they gave
+# singular-matrix warnings (the wake in the level shifters' off state), which the run takes as
+# failures
 deck $dir/model_ac.sp "skarn-sense model: small signal and transfer curve of skarn_afe" [string map [list @ROOT@ $root @HALF@ [expr {$full_scale / 2}] @TENTH@ [expr {$full_scale / 20}]] {
 .include @ROOT@/build/nodeset.inc
+.option sparse
 vbiasen bias_en 0 {dvdd}
 vclamp clamp 0 0
 idiff inn inp dc 0 ac 0.5
@@ -224,6 +227,7 @@ echo model_ac_done
 
 # bias start-up under the clamp, release and power-down, as the sequencer drives them
 deck $dir/model_wake.sp "skarn-sense model: wake and power-down of skarn_afe" [string map [list @ON@ $bias_on @ON1@ [expr {$bias_on + 1e-9}] @RELEASE@ $release @RELEASE1@ [expr {$release + 1e-9}] @OFF@ $power_down @OFF1@ [expr {$power_down + 1e-9}] @STOP@ [expr {$power_down + 0.3e-6}]] {
+.option sparse
 vbiasen bias_en 0 pwl(0 0 @ON@ 0 @ON1@ {dvdd} @OFF@ {dvdd} @OFF1@ 0)
 vclamp clamp 0 pwl(0 {dvdd} @RELEASE@ {dvdd} @RELEASE1@ 0 @OFF@ 0 @OFF1@ {dvdd})
 xdut inp inn outp outn bias_en clamp avdd 0 dvdd 0 skarn_afe
@@ -246,10 +250,10 @@ proc pwl_step {amplitude} {
   return "pwl(0 0 $start 0 [expr {$start + $edge}] [expr {$amplitude / 2}])"
 }
 record_deck transistor_step "skarn-sense model: full-scale step of skarn_afe" [pwl_step $full_scale] $record
-record_deck transistor_fit "skarn-sense model: full-scale sine at $fit_frequency Hz" "sin(0 [expr {$full_scale / 2}] $fit_frequency)" [expr {2.0 / $fit_frequency}]
+record_deck transistor_fit "skarn-sense model: full-scale sine at $fit_frequency Hz" "sin(0 [expr {$full_scale / 2}] $fit_frequency)" [expr {$sine_settle + 1.0 / $fit_frequency}]
 set decks {transistor_fit model_wake transistor_step model_ac}
 if {$argv ne "fit"} {
-  record_deck transistor_check "skarn-sense model: full-scale sine at $check_frequency Hz" "sin(0 [expr {$full_scale / 2}] $check_frequency)" [expr {2.0 / $check_frequency}]
+  record_deck transistor_check "skarn-sense model: full-scale sine at $check_frequency Hz" "sin(0 [expr {$full_scale / 2}] $check_frequency)" [expr {$sine_settle + 1.0 / $check_frequency}]
   record_deck transistor_up "skarn-sense model: quarter-scale step up" [pwl_step $small_step] $small_record
   record_deck transistor_down "skarn-sense model: quarter-scale step down" [pwl_step -$small_step] $small_record
   record_deck transistor_sine "skarn-sense model: half-scale sine at $sine_frequency Hz" "sin(0 [expr {$sine_amplitude / 2}] $sine_frequency $start)" $record
@@ -306,7 +310,7 @@ set parameters [dict create \
 # frequency, below which the harmonic falls again; then the windup, fitted to the transistors' overshoot between the least
 # that lets the output slew and twice the full-scale output
 if {[catch {
-  set fit_settings [sine_settings $full_scale $fit_frequency 0 [expr {2.0 / $fit_frequency}]]
+  set fit_settings [sine_settings $full_scale $fit_frequency 0 [expr {$sine_settle + 1.0 / $fit_frequency}]]
   set error [expr {2.0 * acos(-1) * $fit_frequency * $full_scale * $rm / $wu}]
   set b3 [measure::fit_rising [list model_third_harmonic $root $dir/fit $parameters $fit_settings $fit_frequency] \
     1e-3 [expr {1.0 / (3.0 * (2.0 * $error) ** 2)}] $fit_hd3 16]
@@ -332,10 +336,10 @@ if {[catch {
 
   lassign [model_record $root $dir $parameters [step_settings $full_scale $record]] times values
   lassign [step_figures $times $values $start] model_slew model_overshoot
-  lassign [model_record $root $dir $parameters [sine_settings $full_scale $fit_frequency 0 [expr {2.0 / $fit_frequency}]]] times values
+  lassign [model_record $root $dir $parameters [sine_settings $full_scale $fit_frequency 0 [expr {$sine_settle + 1.0 / $fit_frequency}]]] times values
   set model_thd [measure::thd_db $times $values $fit_frequency 1]
 
-  lassign [model_record $root $dir $parameters [sine_settings $full_scale $check_frequency 0 [expr {2.0 / $check_frequency}]]] times values
+  lassign [model_record $root $dir $parameters [sine_settings $full_scale $check_frequency 0 [expr {$sine_settle + 1.0 / $check_frequency}]]] times values
   set model_check_hd3 [measure::harmonic_db $times $values $check_frequency 3]
   lassign [measure::record $dir/transistor_check.txt 0] times values
   set check_hd3 [measure::harmonic_db $times $values $check_frequency 3]

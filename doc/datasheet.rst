@@ -249,9 +249,12 @@ simulation in Icarus Verilog (module skarn_channel_model, pins as the macro's, w
 currents and output voltages as reals). It contains the RTL sequencer, so en, clk and rst_n act
 as on the transistors. Its parameters come from the model bench's runs on the transistors at
 each corner (file skarn_channel.params of that run) and are passed as parameter overrides; none
-has a usable default.
+has a usable default. The loop carries the channel's delay inside it, where in the buck's
+current-mode loop it is a stability term, and its linear part is exact for each step of at most
+1 ns; it runs about 1,400 times as fast as the transistors in ngspice (verification record,
+section "Model speed").
 
-The parameters and the model's own figures at each corner, from the model bench in the same
+The parameters and the model's figures at each corner, from the model bench in the same
 sign-off run as the electrical table (files skarn_channel.params and the bench's log):
 
 .. list-table::
@@ -263,52 +266,66 @@ sign-off run as the electrical table (files skarn_channel.params and the bench's
      - Fast
    * - Rm, DC transimpedance (kOhm)
      - 2.168
-     - 1.991
+     - 1.992
      - 1.821
-   * - a3, cubic term (1/A2); its share of the output at 400 uA (ppm)
-     - 28.5; 4.6
-     - 18.0; 2.9
-     - 12.1; 1.9
-   * - f0 of the two poles (MHz), Q
-     - 51.73, 0.746
-     - 61.82, 0.706
-     - 73.31, 0.708
-   * - slew (V/us)
-     - 15.7
-     - 27.3
-     - 45.3
-   * - windup bound (V)
-     - 0.594
-     - 0.553
-     - 0.513
+   * - a3, cubic term of the transfer curve; its share of the output at 400 uA (ppm)
+     - 4.70
+     - 2.98
+     - 2.01
+   * - wu, the loop's integrator (1/ns); wp, its inner loop (1/ns)
+     - 0.1692; 0.8880
+     - 0.2029; 0.9385
+     - 0.2470; 1.0326
+   * - delay inside the loop (ns)
+     - 1.978
+     - 1.387
+     - 1.053
+   * - b3, cubic on the loop's error (1/V2)
+     - 4.32
+     - 2.80
+     - 2.80
+   * - slew (V/us); windup bound (V)
+     - 15.7; 0.399
+     - 27.3; 0.399
+     - 45.2; 0.386
    * - output common mode (V)
-     - 1.165
-     - 1.167
-     - 1.167
+     - 1.162
+     - 1.163
+     - 1.163
    * - bias settling under the clamp, output common mode rise and fall (ns)
-     - 559, 67.9, 34.3
-     - 368, 55.1, 29.9
-     - 259, 50.8, 25.7
+     - 569, 71.0, 38.2
+     - 366, 58.2, 33.0
+     - 248, 54.1, 28.0
    * - -3 dB bandwidth, model against transistors (MHz)
-     - 54.3 / 54.7
-     - 61.5 / 61.9
-     - 73.3 / 73.6
+     - 54.3 / 55.0
+     - 61.7 / 62.3
+     - 73.5 / 74.0
    * - full-scale step overshoot, model against transistors (%)
      - 24.1 / 24.1
-     - 28.3 / 28.3
-     - 31.2 / 31.3
+     - 28.4 / 28.4
+     - 31.4 / 31.4
    * - THD at 1 MHz, 400 uA peak, model (dB)
-     - -118.8
-     - -122.8
-     - -126.3
+     - -87.3
+     - -97.4
+     - -104.3
+   * - third harmonic at 2 MHz, 400 uA peak, model against transistors (dB)
+     - -67.7 / -65.5
+     - -78.8 / -81.7
+     - -86.0 / -92.3
+   * - largest difference over +-100 uA steps; over a 5 MHz sine of 200 uA peak (% of peak)
+     - 7.07; 1.51
+     - 4.78; 0.24
+     - 3.54; 0.23
 
-The slew and the windup are taken from the transistors' full-scale step, so the model's
-full-scale step matches it by construction. The bandwidth comes from the two-pole fit and the
-model's own run, and is compared with the transistors' in the row model_bandwidth.
-
-The model's distortion comes from the static cubic term alone, so its THD is far below the
-transistors' (which carry second-order and dynamic terms). It has no noise, offset or supply
-rejection.
+The poles and the delay are fitted to the ac run in magnitude and phase, so the bandwidth row
+(model_bandwidth) is the fit's residual, not a prediction. The slew and the windup come from the
+transistors' full-scale step and the cubic b3 from their third harmonic at 1 MHz, so those
+match by construction. The comparisons are the last two rows: records that no fit uses, in the
+rows model_step_error, model_sine_error and model_hd3_error. The 5 MHz sine is held within
+3 % at every corner; the +-100 uA steps are not (up to 7.1 % at slow, where the transistors'
+quarter-scale step slews more slowly than their full-scale one), and at fast the 2 MHz third
+harmonic is 6.3 dB above the transistors'. Both are listed as out of reach in the pending list
+with their recorded attempts. The model has no noise, offset or supply rejection.
 
 Comparison with the published COA
 ---------------------------------

@@ -10,8 +10,9 @@ case that held, what was done about it and the run that covers it. Severity high
 fails or the circuit does not work, medium that the margin is gone at a corner.
 
 Project rows are the rows of the project's own configuration (signoff/skarn.toml). Its
-benches simulate the extracted core with the schematics of the other blocks, except the
-stability bench, which carries its own copy of the core's schematic with the loop probes.
+benches simulate the core, bias, level shifters and pin ties as extracted from their drawings
+(before those blocks were drawn, the core alone), except the stability bench, which carries its
+own copy of the core's schematic with the loop probes.
 Figures come from the sign-off run named in the README unless a row names another run.
 
 .. list-table::
@@ -241,19 +242,20 @@ Figures come from the sign-off run named in the README unless a row names anothe
      - high
      - A delay from the same ac run's phase, with comparisons on inputs that no fit uses.
      - The loop's delay fitted inside the loop with wu and wp, in magnitude and phase over the
-       ac run (1.95, 1.36 and 1.03 ns at slow, tt and fast). Model bench at commit 5dea1e8:
-       bandwidth within 1.20, 0.95 and 0.69 % (the fit's residual); 5 MHz sine within 2.22,
-       0.33 and 0.20 % (model_sine_error, at most 3 %); +-100 uA steps within 9.82, 9.33 and
-       5.09 % (model_step_error, at most 3 %, out of reach after three recorded attempts and
-       listed in signoff/pending).
+       ac run (1.98, 1.39 and 1.05 ns at slow, tt and fast), and the output stage as the
+       pair's tanh. Clean-clone CI of commit 816d013: bandwidth within 1.26, 0.97 and 0.66 %
+       (the fit's residual); 5 MHz sine within 1.51, 0.24 and 0.23 % (model_sine_error, at
+       most 3 %); +-100 uA steps within 7.07, 4.78 and 3.54 % (model_step_error, at most 3 %,
+       out of reach after four recorded attempts and listed in signoff/pending).
    * - E6
      - The model's static cubic predicts a THD 22 to 32 dB better than the transistors'.
      - medium
      - The third-order term inside the loop, fitted at 1 MHz and compared at 2 MHz.
-     - A cubic on the loop's error, fitted to the transistors' third harmonic at 1 MHz
-       (-87.4, -97.6 and -104.6 dB). Model bench at commit 5dea1e8: the 2 MHz third harmonic
-       within 3.36, 2.36 and 5.74 dB of the transistors' (-65.6, -81.8 and -92.5 dB) at slow,
-       tt and fast (model_hd3_error, at most 6 dB).
+     - A cubic on the loop's error, fitted to the transistors' third harmonic at 1 MHz; the
+       model's THD is now the transistors' (-87.3, -97.4 and -104.3 dB). The same CI: the
+       2 MHz third harmonic within 2.10 and 2.88 dB at slow and tt and 6.30 dB at fast
+       (model_hd3_error, at most 6 dB; fast out of reach after three recorded attempts and
+       listed in signoff/pending).
    * - E7
      - The benches simulate Yosys's gate netlist (63 cells), not the flow's routed one (88
        cells with 21 hold buffers).

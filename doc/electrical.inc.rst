@@ -14,144 +14,162 @@
      - 1.991
      - 1.821
      - kOhm
-     - extracted core
+     - extracted
    * - -3 dB bandwidth
-     - 54.7
-     - 61.9
-     - 73.6
+     - 55.0
+     - 62.3
+     - 74.0
      - MHz
-     - extracted core
+     - extracted
    * - peaking
-     - 0.0
+     - 0.01
      - 0.0
      - 0.0
      - dB
-     - extracted core
+     - extracted
    * - THD, 1 MHz, 400 uA peak
-     - -87.2
-     - -97.5
-     - -104.5
+     - -87.1
+     - -97.3
+     - -104.3
      - dB
-     - extracted core
+     - extracted
    * - dynamic range, 1 kHz to 20 MHz
      - 71.2
-     - 69.6
-     - 68.2
+     - 69.7
+     - 68.3
      - dB
-     - extracted core
+     - extracted
    * - active power
      - 
-     - 4.2
+     - 4.15
      - 
      - mW
-     - extracted core
+     - extracted
    * - power-down current
      - 
      - 
-     - 0.017
+     - 0.018
      - uA
-     - extracted core
+     - extracted
    * - output common mode reference
-     - 1.164
-     - 1.165
-     - 1.165
+     - 1.161
+     - 1.162
+     - 1.162
      - V
-     - extracted core
+     - extracted
    * - settling to 1 % after en, 200 uA
      - 1.33
-     - 1.26
+     - 1.27
      - 1.22
      - us
-     - extracted core
+     - extracted
    * - READY after en
      - 1.42
      - 1.42
      - 1.42
      - us
-     - extracted core
+     - extracted
    * - READY after settling, +-400 uA
      - 0.06
      - 0.15
-     - 0.2
+     - 0.19
      - us
-     - extracted core
+     - extracted
    * - highest npn13G2 Vce
      - 1.13
-     - 1.16
+     - 1.15
      - 1.16
      - V
-     - extracted core
+     - extracted
    * - wrong-sign output after the clamp release, +-400 uA
-     - 57.0
-     - 46.7
-     - 23.7
+     - 55.5
+     - 40.8
+     - 17.5
      - mV
-     - extracted core
+     - extracted
    * - common-mode input to differential output, 10 MHz
      - 71.4
      - 72.9
      - 74.7
      - dB
-     - extracted core
+     - extracted
    * - output drive at +-800 uA, each Rf
      - 272
      - 397
      - 400
      - uA
-     - extracted core
+     - extracted
    * - recovery from +-800 uA
      - 0.12
      - 0.08
      - 0.04
      - us
-     - extracted core
+     - extracted
    * - offset sigma, 20 samples
      - 
-     - 1.97
+     - 1.31
      - 
      - uA
-     - extracted core
+     - extracted
    * - offset sigma, 20 samples, extreme corners
-     - 1.65
+     - 1.07
      - 
-     - 2.37
+     - 1.63
      - uA
-     - extracted core
+     - extracted
    * - differential loop phase margin
-     - 61.1
-     - 64.5
-     - 65.6
+     - 60.8
+     - 64.2
+     - 65.3
      - deg
      - schematic copy
    * - common-mode and buffer loop phase margin
-     - 62.5
-     - 58.0
-     - 56.8
+     - 65.9
+     - 65.1
+     - 65.5
      - deg
      - schematic copy
    * - bias start-up
-     - 0.67
-     - 0.46
-     - 0.33
+     - 0.71
+     - 0.49
+     - 0.35
      - us
-     - extracted core
+     - extracted
    * - model bandwidth
      - 54.3
-     - 61.5
-     - 73.3
+     - 61.7
+     - 73.5
      - MHz
      - model
    * - model bandwidth error against the transistors
+     - 1.26
+     - 0.96
      - 0.66
-     - 0.59
-     - 0.37
      - %
      - model
    * - model THD, 1 MHz, 400 uA peak
-     - -118.8
-     - -122.8
-     - -126.3
+     - -87.3
+     - -97.4
+     - -104.3
      - dB
      - model
+   * - model against the transistors, +-100 uA steps
+     - 7.07
+     - 4.78
+     - 3.54
+     - %
+     - model and extracted
+   * - model against the transistors, 5 MHz sine
+     - 1.51
+     - 0.24
+     - 0.23
+     - %
+     - model and extracted
+   * - model HD3 against the transistors', 2 MHz
+     - 2.1
+     - 2.88
+     - 6.3
+     - dB
+     - model and extracted
 
-Figures from the sign-off run of the clean-clone .ci/run of commit ee35da1 on this machine (signoff run signoff/skarn.toml, build/signoff/skarn/spec/values.csv).
+Figures from the sign-off run of the clean-clone .ci/run of commit 816d013 on this machine (signoff run signoff/skarn.toml, build/signoff/skarn/spec/values.csv).

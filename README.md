@@ -45,75 +45,88 @@ own whatever its Nx.
 
 ## Results
 
-The figures below come from `signoff run signoff/skarn.toml` and `signoff run
-signoff/skarn_core.toml` in the clean-clone run of `.ci/run` of commit ee35da1 on this machine
-(14 min 9 s on the 8 cores, with an empty HOME), whose run folders held them in
-build/signoff/skarn/spec and build/signoff/skarn_core/spec; since that commit only documents
-have changed. signoff/skarn.toml ends in SIGNOFF PASS and signoff/skarn_core.toml in SIGNOFF
-OPEN, with the core's area alone open. Every bench simulates skarn_core as the netlist extracted
-from the common-centroid drawing (Magic through `signoff extract`, with the npn13G2
-self-heating switched off by scripts/extracted_core.tcl) and the bias, level shifters, pin ties
-and synthesised sequencer as schematics, except the stability bench, which carries its own
-schematic copy of the core with the loop joints. The models configuration's table prints every
-row as met "on the schematic", while its run notes and each deck's cells.spice name skarn_core
-as extracted by the project. Slow is ss, wcs passives and HBT, 2.375 V, -40 C; fast is ff, bcs,
-2.625 V, 105 C. The wake, power-down and power-up benches drive skarn_afe's control inputs with
-real edges; the channel bench alone runs skarn_channel with the sequencer's gates.
+The figures below come from the clean-clone run of `.ci/run` of commit 816d013 on this machine
+(@TIME@ on the 8 cores, with an empty HOME): `signoff run` on signoff/skarn.toml, whose run
+folders held them in build/signoff/skarn/spec, and on the configurations of the drawn blocks
+beside it. signoff/skarn.toml ends in SIGNOFF OPEN, with two model rows open and recorded as out
+of reach (below); signoff/skarn_core.toml ends in SIGNOFF OPEN with the core's area alone open;
+signoff/skarn_bias.toml, skarn_ls.toml and skarn_pintie.toml end in SIGNOFF PASS. Since that
+commit only documents and the Makefile's picture target have changed. Every bench simulates the
+core, bias, level shifters and pin ties as the netlists extracted from their drawings (Magic
+through `signoff extract`, with the npn13G2 self-heating switched off by
+scripts/extracted_core.tcl) and the sequencer as Yosys's gate netlist, except the stability
+bench, which carries its own schematic copy of the core with the loop joints. The channel
+bench's rows print "on the schematic" because the sequencer's gates have no drawing of their
+own yet; the run notes and each deck's cells.spice say which netlist ran. Slow is ss, wcs passives and HBT, 2.375 V, -40 C; fast is ff, bcs, 2.625 V, 105 C.
+The wake, power-down and power-up benches drive skarn_afe's control inputs with real edges; the
+channel bench alone runs skarn_channel with the sequencer's gates.
 
 | Row (bench) | Limit | Slow | Typical | Fast | Netlist |
 |---|---|---|---|---|---|
-| -3 dB transimpedance bandwidth (ac) | >= 40 MHz | 54.7 | 61.9 | 73.6 | extracted core |
-| THD, 1 MHz, 400 uA peak (thd) | <= -50 dB | -87.2 | -97.5 | -104.5 | extracted core |
-| dynamic range, 1 kHz to 20 MHz (noise) | >= 60 dB | 71.2 | 69.6 | 68.2 | extracted core |
-| active power (channel) | <= 6 mW | | 4.20 | | extracted core |
-| settling to 1 % after en, 200 uA (channel) | <= 2 us | 1.33 | 1.26 | 1.22 | extracted core |
-| READY after en (channel) | <= 2 us | 1.42 | 1.42 | 1.42 | extracted core |
-| READY after settling (channel, project row) | >= 0 us | 0.09 | 0.16 | 0.20 | extracted core |
-| power-down current (power_down) | <= 2 uA | | | 0.017 | extracted core |
-| highest npn13G2 Vce, wake and power-down (channel) | <= 1.5 V | 1.13 | 1.16 | 1.16 | extracted core |
-| transimpedance, +-400 uA (channel) | 1.94 to 2.06 kOhm at tt, 1.76 to 2.24 | 2.168 | 1.991 | 1.821 | extracted core |
-| differential loop phase margin (stability) | >= 45 deg | 61.1 | 64.5 | 65.6 | schematic copy |
-| common-mode and buffer loop phase margin, worst (stability) | >= 45 deg | 62.5 | 58.0 | 56.8 | schematic copy |
-| peaking of the transimpedance (ac, project row) | <= 1 dB | 0.003 | 0.000 | 0.000 | extracted core |
-| output common-mode reference (ac, project row) | 1.135 to 1.185 V | 1.164 | 1.165 | 1.165 | extracted core |
-| common-mode input current to differential output, 10 MHz (cm_rejection, project row) | >= 60 dB | 71.4 | 72.9 | 74.7 | extracted core |
-| bias start-up (startup) | <= 1 us | 0.67 | 0.46 | 0.33 | extracted core |
-| wake at +-400 uA, worst sign: Vce, READY after settling, clamped and power-down vod (wake, project rows) | 1.5 V, 0 us, 50 mV, 50 mV | 1.128, 0.062, 3.5, 3.5 | 1.156, 0.149, 5.2, 5.2 | 1.161, 0.196, 7.6, 7.6 | extracted core |
-| wrong-sign output after the clamp release, +-400 uA, worst sign (wake, project row release_excursion) | <= 80 mV | 57.0 | 46.7 | 23.7 | extracted core |
-| held off with +-200 uA per pin: Vce, pin voltage (power_down, project rows) | 1.5 V, 50 mV | 0.660, 23.8 | 0.681, 28.4 | 0.588, 33.5 | extracted core |
-| power-up with +200 uA per pin, highest Vce (powerup, skarn_afe, project row) | <= 1.5 V | 1.162 | | | extracted core |
-| q2 headroom, +200 uA per pin (headroom, project row) | >= 0.12 V | 0.151 | | | extracted core |
-| overload +-800 uA, worst sign: Vce, recovery, drive (step, project rows) | 1.5 V, 0.5 us, 270 uA | 1.031, 0.117, 271.9 | 0.898, 0.078, 397.3 | 0.824, 0.036, 400.0 | extracted core |
-| full-scale step slew and overshoot, +400 uA (model bench's transistor step, figures) | | 15.7 V/us, 24.1 % | 27.3 V/us, 28.3 % | 45.3 V/us, 31.3 % | extracted core |
-| offset sigma, 20 samples (offset, stretch) | <= 2 uA | 1.65 | 1.97 | 2.37 | extracted core |
-| THD at typical (thd, stretch) | <= -60 dB | | -97.5 | | extracted core |
-| model bandwidth against the transistors (model) | <= 10 % | 0.66 | 0.59 | 0.37 | model and extracted core |
-| model's own -3 dB bandwidth (model, project row) | >= 40 MHz | 54.3 | 61.5 | 73.3 | model |
-| model's own THD, 1 MHz, 400 uA peak (model, project row) | <= -50 dB | -118.8 | -122.8 | -126.3 | model |
+| -3 dB transimpedance bandwidth (ac) | >= 40 MHz | 55.0 | 62.3 | 74.0 | extracted |
+| THD, 1 MHz, 400 uA peak (thd) | <= -50 dB | -87.1 | -97.3 | -104.3 | extracted |
+| dynamic range, 1 kHz to 20 MHz (noise) | >= 60 dB | 71.2 | 69.7 | 68.3 | extracted |
+| active power (channel) | <= 6 mW | | 4.15 | | extracted |
+| settling to 1 % after en, 200 uA (channel) | <= 2 us | 1.33 | 1.27 | 1.22 | extracted |
+| READY after en (channel) | <= 2 us | 1.42 | 1.42 | 1.42 | extracted |
+| READY after settling (channel, project row) | >= 0 us | 0.09 | 0.15 | 0.20 | extracted |
+| power-down current (power_down) | <= 2 uA | | | 0.018 | extracted |
+| highest npn13G2 Vce, wake and power-down (channel) | <= 1.5 V | 1.13 | 1.15 | 1.16 | extracted |
+| transimpedance, +-400 uA (channel) | 1.94 to 2.06 kOhm at tt, 1.76 to 2.24 | 2.168 | 1.991 | 1.821 | extracted |
+| differential loop phase margin (stability) | >= 45 deg | 60.8 | 64.2 | 65.3 | schematic copy |
+| common-mode and buffer loop phase margin, worst (stability) | >= 45 deg | 65.9 | 65.1 | 65.5 | schematic copy |
+| peaking of the transimpedance (ac, project row) | <= 1 dB | 0.005 | 0.000 | 0.000 | extracted |
+| output common-mode reference (ac, project row) | 1.135 to 1.185 V | 1.161 | 1.162 | 1.162 | extracted |
+| common-mode input current to differential output, 10 MHz (cm_rejection, project row) | >= 60 dB | 71.4 | 72.9 | 74.7 | extracted |
+| bias start-up (startup) | <= 1 us | 0.71 | 0.49 | 0.35 | extracted |
+| wake at +-400 uA, worst sign: Vce, READY after settling, clamped and power-down vod (wake, project rows) | 1.5 V, 0 us, 50 mV, 50 mV | 1.126, 0.058, 3.5, 3.5 | 1.154, 0.146, 5.2, 5.2 | 1.161, 0.192, 7.6, 7.7 | extracted |
+| wrong-sign output after the clamp release, +-400 uA, worst sign (wake, project row release_excursion) | <= 80 mV | 55.5 | 40.8 | 17.5 | extracted |
+| held off with +-200 uA per pin: Vce, pin voltage (power_down, project rows) | 1.5 V, 50 mV | 0.670, 23.8 | 0.682, 28.4 | 0.589, 33.5 | extracted |
+| power-up with +200 uA per pin, highest Vce (powerup, skarn_afe, project row) | <= 1.5 V | 1.181 | | | extracted |
+| q2 headroom, +200 uA per pin (headroom, project row) | >= 0.12 V | 0.151 | | | extracted |
+| overload +-800 uA, worst sign: Vce, recovery, drive (step, project rows) | 1.5 V, 0.5 us, 270 uA | 1.035, 0.117, 272.1 | 0.887, 0.078, 397.3 | 0.821, 0.036, 400.0 | extracted |
+| full-scale step slew and overshoot, +400 uA (model bench's transistor step, figures) | | 15.7 V/us, 24.1 % | 27.3 V/us, 28.4 % | 45.2 V/us, 31.4 % | extracted |
+| offset sigma, 20 samples (offset, stretch) | <= 2 uA | 1.07 | 1.31 | 1.63 | extracted |
+| THD at typical (thd, stretch) | <= -60 dB | | -97.3 | | extracted |
+| model bandwidth against the transistors, the fit's residual (model) | <= 10 % | 1.26 | 0.97 | 0.66 | model and extracted |
+| model's own -3 dB bandwidth (model, project row) | >= 40 MHz | 54.3 | 61.7 | 73.5 | model |
+| model's own THD, 1 MHz, 400 uA peak (model, project row) | <= -50 dB | -87.3 | -97.4 | -104.3 | model |
+| model against the transistors, +-100 uA steps (model, project row, out of reach) | <= 3 % | 7.07 | 4.78 | 3.54 | model and extracted |
+| model against the transistors, 5 MHz sine of 200 uA peak (model, project row) | <= 3 % | 1.51 | 0.24 | 0.23 | model and extracted |
+| model's HD3 against the transistors', 2 MHz, 400 uA peak (model, project row, out of reach at fast) | <= 6 dB | 2.10 | 2.88 | 6.30 | model and extracted |
 | failed checks of the sequencer bench (logic) | 0 | | 0 | | RTL, gates and model |
 | unknown outputs after reset (logic) | 0 | | 0 | | RTL and gates |
 | worst setup and hold slack, slow and fast Liberty, 5 % derate (flow) | >= 0 ns | | 38.79, 0.106 | | routed skarn_seq |
 | routing, antenna and DRC violations (flow) | 0 | | 0 | | routed skarn_seq |
 
-The drawn core (signoff/skarn_core.toml, kind analog) has zero DRC errors and an LVS match. Its
-own row, the bandwidth with the extracted core in skarn_afe, is met at every corner (54.7 MHz at
-slow). It measures 248.6 um by 368.5 um (91,612 um2) against the 62,500 um2 of the floorplan,
-which stays unmet with the three recorded attempts in signoff/pending. The input pair with its
-reference, the input mirrors and each side's mirror and switch groups are drawn common-centroid
-with dummies; the layout script prints the centroid distance of each group, and
-doc/layout.rst holds that table, the twin-net capacitances and the picture. The project's rule
-measurement (make rules) finds no LU.b or wide-metal violation, with every N+ region within
-11.1 um of a substrate tie. The offset stretch row at the extreme corners is missed at fast
-(2.37 uA). Runs outside CI (crossings, supply order and power-up with pin current, supply
-rejection) are in doc/verification.rst, the open-loop figures of the amplifier and the supply
-rejection in the datasheet, and the run time of each bench in the verification record's section
-"CI run time".
+Each drawn block has its own configuration of kind analog with zero DRC errors, an LVS match
+and one row on the block alone: the core's bandwidth in skarn_afe (55.0 MHz at slow), the bias's
+start-up alone (bias_alone_startup, at most 1 us: 0.61, 0.40 and 0.27 us at slow, tt and fast),
+the level shifter's static avdd current (static_current, at most 25 nA: under 0.9 nA) and the
+pin ties' held pin voltage with avdd absent (pintie_pin_held, at most 1.5 V: 1.17, 1.05 and
+0.90 V). The core measures 248.6 um by 368.5 um (91,612 um2) against the 62,500 um2 of the
+floorplan, which stays unmet with the three recorded attempts in signoff/pending; the bias
+measures 91 um by 289 um, the level shifter 39.3 um by 21.0 um and the pin ties 56.2 um by
+41.7 um. Each layout script prints the centroid distance of its matched groups, and
+doc/layout.rst holds those tables, the twin-net capacitances and the pictures. The project's
+rule measurement (make rules) finds no LU.b or wide-metal violation on any drawn block. Runs
+outside CI (crossings, supply order and power-up with pin current, supply rejection, the
+model's speed) are in doc/verification.rst, the open-loop figures of the amplifier and the
+supply rejection in the datasheet, and the run time of each bench in the verification record's
+section "CI run time".
+
+Two rows of the model are open. Its +-100 uA steps differ from the transistors' by up to 7.07 %
+of the step at slow (3 % allowed), and its third harmonic at 2 MHz is 6.30 dB from the
+transistors' at fast (6 dB allowed); doc/model_step and doc/model_hd3 record the attempts, and
+signoff/pending gives the reasons. The row model_bandwidth compares the model with the same ac
+run that its poles and delay are fitted to, so it is the fit's residual; the step, sine and
+harmonic rows are the comparison on records that no fit uses.
 
 Four planted faults are caught in the same run, each a patch in tests/faults applied to a copy:
-the bias start-up pull-down with its gate on avss (bias_startup fails, 2.0 us at tt), the bias
-core's emitter resistor drawn at twice its length (the model's own THD fails, -24.6 dB at
-slow), the clamp released on entry to WAKE (the sequencer bench fails with 571 failed checks)
-and a port label of the drawn core on the wrong net (LVS fails).
+the bias start-up pull-down with its gate on avss, in the drawing and the schematic (bias_startup
+fails, 2.0 us at tt), the bias core's emitter resistor drawn at twice its length (the model's own
+THD fails, @FAULT_THD@ at slow), the clamp released on entry to WAKE (the sequencer bench fails
+with @FAULT_SEQ@ failed checks) and a port label of the drawn core on the wrong net (LVS fails).
 
 Rows that are not met yet, and every part that is not built yet, are listed in signoff/pending
 with their figures and reasons.

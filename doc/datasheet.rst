@@ -221,13 +221,16 @@ comparison with the transistors on records that no fit uses.
 .. include:: electrical.inc.rst
 
 Active power is specified at the typical corner only. The channel bench of the same run, with
-the channel awake and 200 uA in each pin, gives 2.84 mW at slow (1.19 mA from avdd, 5.5 uA
-from dvdd), 4.20 mW at tt (1.68 mA, 6.4 uA) and 6.06 mW at fast (2.31 mA, 9.3 uA): the
+the channel awake and 200 uA in each pin, gives 2.81 mW at slow (1.18 mA from avdd, 5.5 uA
+from dvdd), 4.15 mW at tt (1.66 mA, 6.4 uA) and 6.00 mW at fast (2.28 mA, 9.3 uA): the
 constant-gm bias sets every current as VT/R, which rises with temperature and with the bcs
-resistors, so a supply sized for the fast corner needs 2.31 mA from avdd per channel.
+resistors, so a supply sized for the fast corner needs 2.28 mA from avdd per channel.
 
 Output noise density, transimpedance against frequency, the wake and a full-scale step, from
-the same run (``make plots RUN=...``):
+the sign-off run of the clean-clone .ci/run of commit 10d2794 (the folded core drawing, with
+the other blocks as schematics), by ``make plots RUN=...``. gnuplot is not on this machine, so
+they were not made again from the run of the electrical table; the figures of that table are
+the current ones.
 
 .. image:: img/transimpedance.png
    :width: 500
@@ -251,7 +254,7 @@ as on the transistors. Its parameters come from the model bench's runs on the tr
 each corner (file skarn_channel.params of that run) and are passed as parameter overrides; none
 has a usable default. The loop carries the channel's delay inside it, where in the buck's
 current-mode loop it is a stability term, and its linear part is exact for each step of at most
-1 ns; it runs about 1,400 times as fast as the transistors in ngspice (verification record,
+1 ns; it runs about 1,200 times as fast as the transistors in ngspice (verification record,
 section "Model speed").
 
 The parameters and the model's figures at each corner, from the model bench in the same
@@ -282,8 +285,8 @@ sign-off run as the electrical table (files skarn_channel.params and the bench's
      - 1.053
    * - b3, cubic on the loop's error (1/V2)
      - 4.32
-     - 2.80
-     - 2.80
+     - 2.81
+     - 2.76
    * - slew (V/us); windup bound (V)
      - 15.7; 0.399
      - 27.3; 0.399
@@ -309,13 +312,13 @@ sign-off run as the electrical table (files skarn_channel.params and the bench's
      - -97.4
      - -104.3
    * - third harmonic at 2 MHz, 400 uA peak, model against transistors (dB)
-     - -67.7 / -65.5
+     - -67.6 / -65.5
      - -78.8 / -81.7
-     - -86.0 / -92.3
+     - -86.1 / -92.2
    * - largest difference over +-100 uA steps; over a 5 MHz sine of 200 uA peak (% of peak)
-     - 7.07; 1.51
-     - 4.78; 0.24
-     - 3.54; 0.23
+     - 7.08; 1.51
+     - 4.79; 0.24
+     - 3.50; 0.23
 
 The poles and the delay are fitted to the ac run in magnitude and phase, so the bandwidth row
 (model_bandwidth) is the fit's residual, not a prediction. The slew and the windup come from the
@@ -324,7 +327,7 @@ match by construction. The comparisons are the last two rows: records that no fi
 rows model_step_error, model_sine_error and model_hd3_error. The 5 MHz sine is held within
 3 % at every corner; the +-100 uA steps are not (up to 7.1 % at slow, where the transistors'
 quarter-scale step slews more slowly than their full-scale one), and at fast the 2 MHz third
-harmonic is 6.3 dB above the transistors'. Both are listed as out of reach in the pending list
+harmonic is 6.2 dB above the transistors'. Both are listed as out of reach in the pending list
 with their recorded attempts. The model has no noise, offset or supply rejection.
 
 Comparison with the published COA
@@ -555,5 +558,5 @@ Limitations
 - The output common mode follows avdd ripple above 1 MHz; only the differential output is
   specified.
 - The model has no noise, offset or supply rejection. Its +-100 uA steps differ from the
-  transistors' by up to 7 % of the step at slow, and its 2 MHz third harmonic is 6.3 dB above
+  transistors' by up to 7.1 % of the step at slow, and its 2 MHz third harmonic is 6.2 dB above
   the transistors' at fast (section "Model").

@@ -243,9 +243,9 @@ Figures come from the sign-off run named in the README unless a row names anothe
      - A delay from the same ac run's phase, with comparisons on inputs that no fit uses.
      - The loop's delay fitted inside the loop with wu and wp, in magnitude and phase over the
        ac run (1.98, 1.39 and 1.05 ns at slow, tt and fast), and the output stage as the
-       pair's tanh. Clean-clone CI of commit 816d013: bandwidth within 1.26, 0.97 and 0.66 %
+       pair's tanh. Clean-clone CI of commit f7cfd6e: bandwidth within 1.26, 0.97 and 0.66 %
        (the fit's residual); 5 MHz sine within 1.51, 0.24 and 0.23 % (model_sine_error, at
-       most 3 %); +-100 uA steps within 7.07, 4.78 and 3.54 % (model_step_error, at most 3 %,
+       most 3 %); +-100 uA steps within 7.08, 4.79 and 3.50 % (model_step_error, at most 3 %,
        out of reach after four recorded attempts and listed in signoff/pending).
    * - E6
      - The model's static cubic predicts a THD 22 to 32 dB better than the transistors'.
@@ -253,7 +253,7 @@ Figures come from the sign-off run named in the README unless a row names anothe
      - The third-order term inside the loop, fitted at 1 MHz and compared at 2 MHz.
      - A cubic on the loop's error, fitted to the transistors' third harmonic at 1 MHz; the
        model's THD is now the transistors' (-87.3, -97.4 and -104.3 dB). The same CI: the
-       2 MHz third harmonic within 2.10 and 2.88 dB at slow and tt and 6.30 dB at fast
+       2 MHz third harmonic within 2.07 and 2.90 dB at slow and tt and 6.18 dB at fast
        (model_hd3_error, at most 6 dB; fast out of reach after three recorded attempts and
        listed in signoff/pending).
    * - E7
@@ -284,7 +284,9 @@ Figures come from the sign-off run named in the README unless a row names anothe
        and power-down benches on skarn_afe with the sequencer's edges, the configurations run
        side by side.
      - clean-clone .ci/run of commit ee35da1: 14 min 9 s, SIGNOFF PASS; channel bench 5.6
-       to 5.7 min a corner, each wake run 0.5 min; per-bench minutes in the verification
+       to 5.7 min a corner, each wake run 0.5 min. With every analog block drawn and
+       extracted, the clean-clone run of commit f7cfd6e took 22 min 40 s (channel bench 9.0
+       to 9.7 min a corner, KLU for the large netlists); per-bench minutes in the verification
        record, section "CI run time".
    * - E11
      - The supply-order records disagreed on the pin current, most runs predated the matched
@@ -299,8 +301,8 @@ Figures come from the sign-off run named in the README unless a row names anothe
      - medium
      - Exact discretisation of the linear part for a step of about 1 ns.
      - The loop steps at its delay divided into whole steps of at most 1 ns, updated in
-       closed form. ``make model-speed`` at commit 5dea1e8: 75.6 simulated us per second
-       against the transistors' 0.053, 1,414 times (verification record, section "Model
+       closed form. ``make model-speed`` at commit f7cfd6e: 44.4 simulated us per second
+       against the transistors' 0.037, 1,211 times (verification record, section "Model
        speed").
    * - P1
      - The macro's 360 um x 420 um cannot hold the core beside the sequencer's 140 um die.

@@ -154,9 +154,9 @@
      - dB
      - model
    * - model against the transistors, +-100 uA steps
-     - 7.07
-     - 4.78
-     - 3.54
+     - 7.08
+     - 4.79
+     - 3.5
      - %
      - model and extracted
    * - model against the transistors, 5 MHz sine
@@ -166,10 +166,10 @@
      - %
      - model and extracted
    * - model HD3 against the transistors', 2 MHz
-     - 2.1
-     - 2.88
-     - 6.3
+     - 2.07
+     - 2.9
+     - 6.18
      - dB
      - model and extracted
 
-Figures from the sign-off run of the clean-clone .ci/run of commit 816d013 on this machine (signoff run signoff/skarn.toml, build/signoff/skarn/spec/values.csv).
+Figures from the sign-off run of the clean-clone .ci/run of commit f7cfd6e on this machine (signoff run signoff/skarn.toml, build/signoff/skarn/spec/values.csv).

@@ -200,26 +200,29 @@ Model speed
 -----------
 
 ``make model-speed`` (the bench model_speed of benches/outside_ci.toml at tt) fits the model at
-the corner, then runs the transistors (skarn_afe with the extracted core, level shifters and pin
-ties, in ngspice on one thread) and the model (in Icarus) on the same full-scale 1 MHz sine. The
-transistors took 37.4 s for 2 us, 0.053 simulated us per second. The model took 0.051 s for the
-same 2 us, whose record lies within 0.045 % of the transistors' peak of theirs, and 26.5 s for
-2 ms of the same sine writing one point in a thousand, 75.6 us per second: 1,414 times the
-transistors' rate. The run was made at commit 5dea1e8; both times are wall times on this machine
-with other runs going on beside them.
+the corner, then runs the transistors (skarn_afe with the extracted core, bias, level shifters
+and pin ties, in ngspice on one thread) and the model (in Icarus) on the same full-scale 1 MHz
+sine. The transistors took 54.5 s for 2 us, 0.037 simulated us per second. The model took
+0.117 s for the same 2 us, whose record lies within 0.04 % of the transistors' peak of theirs,
+and 45.0 s for 2 ms of the same sine writing one point in a thousand, 44.4 us per second: 1,211
+times the transistors' rate. The run was made at commit f7cfd6e with nothing else running; both
+times are wall times on this machine.
 
 CI run time
 -----------
 
-The clean-clone run of .ci/run of commit ee35da1 on this machine (empty HOME, the 8 cores,
-nothing else running) took 14 min 9 s and ended in SIGNOFF PASS for signoff/skarn.toml and
-SIGNOFF OPEN for signoff/skarn_core.toml with core_area alone open. The build (synthesis, the
-layout script, extraction, the nodesets at three corners and the project's tests) took about
-2 min; ``signoff run signoff/skarn.toml`` took 495 s for its rows and 232 s for its three
-faults, and ``signoff run signoff/skarn_core.toml``, which runs beside it, 121 s (83 s of it its
-rows). The table gives each bench's minutes per run, read from the file times of its run folders
-(the first file written to the last), with every run sharing the 8 cores with the others; the
-operating-point and ac benches converge about ten times faster at slow than at tt and fast.
+The clean-clone run of .ci/run of commit f7cfd6e on this machine (empty HOME, the 8 cores,
+nothing else running) took 22 min 40 s. signoff/skarn.toml ended in SIGNOFF OPEN with the two
+model rows that are out of reach, signoff/skarn_core.toml in SIGNOFF OPEN with core_area alone
+open, and the configurations of the bias, level shifter and pin ties in SIGNOFF PASS. The build
+(synthesis, the four layout scripts, extraction, the nodesets at three corners on three mixes of
+netlists and the project's tests) took about 3 min; ``signoff run signoff/skarn.toml`` took
+692 s for its rows and 452 s for its three faults, two of which rebuild the drawn bias, and the
+four configurations of the drawn blocks, which run beside it, took at most 2.5 min each. The
+table gives each bench's minutes per run, read from the file times of its run folders (the first
+file written to the last), with every run sharing the 8 cores with the others; the
+operating-point and ac benches converge about ten times faster at slow than at tt and fast,
+where the operating point needs gmin stepping.
 
 .. list-table::
    :header-rows: 1
@@ -232,86 +235,88 @@ operating-point and ac benches converge about ten times faster at slow than at t
    * - channel (skarn_channel, 1 ns step limit)
      - 3
      - 2.8 us
-     - 5.63 / 5.67 / 5.53
-     - 16.8
+     - 8.97 / 9.68 / 9.05
+     - 27.7
    * - offset (20 samples a corner)
      - 60
      - operating point
-     - 0.04 / 0.41 / 0.41
-     - 16.6
+     - 0.13 / 0.35 / 0.32
+     - 13.3
    * - model (command bench, ngspice and Icarus)
      - 3
-     - ac, transfer, step, wake
-     - 1.23 / 2.19 / 2.25
-     - 5.7
+     - ac, transfer curve, 5 transients
+     - 1.64 / 4.40 / 4.25
+     - 10.3
    * - stability
      - 3
      - three ac runs
-     - 0.16 / 2.21 / 2.03
-     - 4.4
+     - 0.18 / 5.28 / 4.07
+     - 9.5
    * - step (both signs)
      - 6
      - 3 us, 1 ns step limit
-     - 0.38 / 0.76 / 0.73
-     - 3.7
+     - 0.56 / 1.01 / 0.94
+     - 4.8
    * - wake (skarn_afe, both signs)
      - 6
      - about 2.7 us, 1 ns step limit
-     - 0.54 / 0.48 / 0.49
-     - 3.0
-   * - cm_rejection
-     - 3
-     - two ac runs
-     - 0.08 / 1.21 / 1.22
-     - 2.5
-   * - ac
-     - 3
-     - ac
-     - 0.09 / 1.11 / 1.15
-     - 2.4
-   * - thd
-     - 3
-     - 4 us, 2 ns step limit
-     - 0.38 / 1.07 / 0.95
-     - 2.4
+     - 0.81 / 0.86 / 0.78
+     - 4.7
    * - noise
      - 3
      - noise
-     - 0.11 / 1.05 / 1.16
-     - 2.3
-   * - logic (command bench, Icarus)
+     - 0.17 / 1.79 / 1.73
+     - 3.7
+   * - logic (command bench, the model's fit and Icarus)
      - 1
      - sequencer bench
-     - tt 2.30
-     - 2.3
+     - tt 3.30
+     - 3.3
+   * - thd
+     - 3
+     - 4 us, 2 ns step limit
+     - 0.70 / 1.20 / 1.26
+     - 3.2
+   * - ac
+     - 3
+     - ac
+     - 0.13 / 1.13 / 1.26
+     - 2.5
+   * - cm_rejection
+     - 3
+     - two ac runs
+     - 0.08 / 1.14 / 1.18
+     - 2.4
    * - flow (command bench, OpenROAD)
      - 1
      - place and route
-     - tt 0.91
-     - 0.9
+     - tt 1.39
+     - 1.4
    * - startup
      - 3
      - 2.1 us, 2 ns step limit
-     - 0.30 / 0.28 / 0.26
-     - 0.8
+     - 0.45 / 0.38 / 0.45
+     - 1.3
    * - power_down (skarn_afe)
      - 3
      - 4.5 us, 5 ns step limit
-     - 0.18 / 0.16 / 0.20
-     - 0.5
+     - 0.19 / 0.25 / 0.21
+     - 0.7
    * - powerup (skarn_afe)
      - 1
      - about 0.55 us
-     - slow 0.10
-     - 0.1
+     - slow 0.22
+     - 0.2
    * - headroom
      - 1
      - operating point
-     - slow 0.03
+     - slow 0.04
      - 0.0
 
-The channel bench, the only one left on skarn_channel with the gate netlist of the sequencer,
-sets the length of the rows' stage: its three corners run at once for at most 5.67 min, within
-the plan's 6 min a corner. Three benches exceed the plan's 2 min for every other bench: logic
-(2.30 min), model (2.19 and 2.25 min at tt and fast) and stability (2.21 and 2.03 min at tt and
-fast); the whole run is within its 22 min.
+With the bias, level shifters and pin ties extracted as well the netlists are larger than with
+the core alone, and the channel bench's corners now take 9.0 to 9.7 min,
+over the plan's 6 min a corner; CI as a whole is within its 25 min. The large netlists are
+solved with KLU, which took a third off the operating points and ac runs; the noise bench and
+the model bench's transfer curve and wake keep the default solver (see the configuration and
+the decks). Three other benches exceed the plan's 2 min for every other bench: model (4.40 min
+at tt), stability (5.28 min) and logic (3.30 min).

@@ -10,4 +10,5 @@ with 2.10 dB at slow and 2.88 dB at tt. The transistors' rise from 1 to 2 MHz is
 against 22 dB at slow: at fast a term that rises about 6 dB for each doubling, such as a static
 nonlinearity of the output stage inside one integrator's loop, takes a larger share than the
 error's cubic. Two terms cannot be told apart from the one fitting frequency that the row
-allows, so the row stays open at fast with this figure.
+allows, so the row stays open at fast. In the clean-clone CI of commit f7cfd6e, whose transistor
+records ran on the KLU solver, the error was 2.07, 2.90 and 6.18 dB.

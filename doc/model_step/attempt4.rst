@@ -24,4 +24,5 @@ distortion arises, in the input buffer's class-AB copies ahead of node a, with n
 state of its own, is the next model; it is not built.
 
 In the clean-clone CI of commit 0e38135, with the bias, level shifters and pin ties extracted as
-well, the step error was 7.07 %, 4.78 % and 3.54 % at slow, tt and fast.
+well, the step error was 7.07 %, 4.78 % and 3.54 % at slow, tt and fast, and in that of commit
+f7cfd6e, whose step records ran on the KLU solver, 7.08 %, 4.79 % and 3.50 %.

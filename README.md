@@ -45,13 +45,13 @@ own whatever its Nx.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` of commit 816d013 on this machine
-(@TIME@ on the 8 cores, with an empty HOME): `signoff run` on signoff/skarn.toml, whose run
+The figures below come from the clean-clone run of `.ci/run` of commit f7cfd6e on this machine
+(22 min 40 s on the 8 cores, with an empty HOME): `signoff run` on signoff/skarn.toml, whose run
 folders held them in build/signoff/skarn/spec, and on the configurations of the drawn blocks
 beside it. signoff/skarn.toml ends in SIGNOFF OPEN, with two model rows open and recorded as out
 of reach (below); signoff/skarn_core.toml ends in SIGNOFF OPEN with the core's area alone open;
 signoff/skarn_bias.toml, skarn_ls.toml and skarn_pintie.toml end in SIGNOFF PASS. Since that
-commit only documents and the Makefile's picture target have changed. Every bench simulates the
+commit only documents have changed. Every bench simulates the
 core, bias, level shifters and pin ties as the netlists extracted from their drawings (Magic
 through `signoff extract`, with the npn13G2 self-heating switched off by
 scripts/extracted_core.tcl) and the sequencer as Yosys's gate netlist, except the stability
@@ -91,9 +91,9 @@ channel bench alone runs skarn_channel with the sequencer's gates.
 | model bandwidth against the transistors, the fit's residual (model) | <= 10 % | 1.26 | 0.97 | 0.66 | model and extracted |
 | model's own -3 dB bandwidth (model, project row) | >= 40 MHz | 54.3 | 61.7 | 73.5 | model |
 | model's own THD, 1 MHz, 400 uA peak (model, project row) | <= -50 dB | -87.3 | -97.4 | -104.3 | model |
-| model against the transistors, +-100 uA steps (model, project row, out of reach) | <= 3 % | 7.07 | 4.78 | 3.54 | model and extracted |
+| model against the transistors, +-100 uA steps (model, project row, out of reach) | <= 3 % | 7.08 | 4.79 | 3.50 | model and extracted |
 | model against the transistors, 5 MHz sine of 200 uA peak (model, project row) | <= 3 % | 1.51 | 0.24 | 0.23 | model and extracted |
-| model's HD3 against the transistors', 2 MHz, 400 uA peak (model, project row, out of reach at fast) | <= 6 dB | 2.10 | 2.88 | 6.30 | model and extracted |
+| model's HD3 against the transistors', 2 MHz, 400 uA peak (model, project row, out of reach at fast) | <= 6 dB | 2.07 | 2.90 | 6.18 | model and extracted |
 | failed checks of the sequencer bench (logic) | 0 | | 0 | | RTL, gates and model |
 | unknown outputs after reset (logic) | 0 | | 0 | | RTL and gates |
 | worst setup and hold slack, slow and fast Liberty, 5 % derate (flow) | >= 0 ns | | 38.79, 0.106 | | routed skarn_seq |
@@ -115,8 +115,8 @@ model's speed) are in doc/verification.rst, the open-loop figures of the amplifi
 supply rejection in the datasheet, and the run time of each bench in the verification record's
 section "CI run time".
 
-Two rows of the model are open. Its +-100 uA steps differ from the transistors' by up to 7.07 %
-of the step at slow (3 % allowed), and its third harmonic at 2 MHz is 6.30 dB from the
+Two rows of the model are open. Its +-100 uA steps differ from the transistors' by up to 7.08 %
+of the step at slow (3 % allowed), and its third harmonic at 2 MHz is 6.18 dB from the
 transistors' at fast (6 dB allowed); doc/model_step and doc/model_hd3 record the attempts, and
 signoff/pending gives the reasons. The row model_bandwidth compares the model with the same ac
 run that its poles and delay are fitted to, so it is the fit's residual; the step, sine and
@@ -125,8 +125,8 @@ harmonic rows are the comparison on records that no fit uses.
 Four planted faults are caught in the same run, each a patch in tests/faults applied to a copy:
 the bias start-up pull-down with its gate on avss, in the drawing and the schematic (bias_startup
 fails, 2.0 us at tt), the bias core's emitter resistor drawn at twice its length (the model's own
-THD fails, @FAULT_THD@ at slow), the clamp released on entry to WAKE (the sequencer bench fails
-with @FAULT_SEQ@ failed checks) and a port label of the drawn core on the wrong net (LVS fails).
+THD fails, -21.9 dB at slow), the clamp released on entry to WAKE (the sequencer bench fails
+with 571 failed checks) and a port label of the drawn core on the wrong net (LVS fails).
 
 Rows that are not met yet, and every part that is not built yet, are listed in signoff/pending
 with their figures and reasons.

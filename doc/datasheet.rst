@@ -557,6 +557,12 @@ Limitations
 - The drawn core is 248.6 um by 368.5 um, against a floorplan of 250 um by 250 um.
 - The output common mode follows avdd ripple above 1 MHz; only the differential output is
   specified.
+- Every transistor-level figure comes from ngspice with reltol=1e-4, trtol=4 and rshunt=1e12
+  (1 TOhm from every node to ground) and with 0.5 pF on clk; simulate the netlists the same
+  way. With ngspice's default tolerances the channel's transients stop with "timestep too
+  small" at the clamp release at fast, and under Gear integration at a 1 ns step the
+  sequencer's gates (on the kit's standard cells) miscount. A clk net with no load stops
+  ngspice at a clock edge.
 - The model has no noise, offset or supply rejection. Its +-100 uA steps differ from the
   transistors' by up to 7.1 % of the step at slow, and its 2 MHz third harmonic is 6.2 dB above
   the transistors' at fast (section "Model").

@@ -559,10 +559,15 @@ Limitations
   specified.
 - Every transistor-level figure comes from ngspice with reltol=1e-4, trtol=4 and rshunt=1e12
   (1 TOhm from every node to ground) and with 0.5 pF on clk; simulate the netlists the same
-  way. With ngspice's default tolerances the channel's transients stop with "timestep too
-  small" at the clamp release at fast, and under Gear integration at a 1 ns step the
-  sequencer's gates (on the kit's standard cells) miscount. A clk net with no load stops
-  ngspice at a clock edge.
+  way. Copies of the decks run outside the configuration at commit 726849a with ngspice's
+  default tolerances stopped with "timestep too small": the wake bench at fast, with either
+  sign of 200 uA, on an npn13G2 of skarn_bias about 25 ns after the clamp release, and the
+  sequencer's gates alone at tt (Gear, 1 ns step limit, the channel's clock buffer and clk
+  drive) at a clock edge at 0.72 us. With the three options both ran through, and the gates
+  raised bias_en, released the clamp and raised ready on the 3rd, 23rd and 29th clock edges
+  after en, as the RTL counts. With no load on clk the channel stopped at a clock edge even
+  with the options (Design failures, "Timestep failure at a counting edge after the hold
+  change").
 - The model has no noise, offset or supply rejection. Its +-100 uA steps differ from the
   transistors' by up to 7.1 % of the step at slow, and its 2 MHz third harmonic is 6.2 dB above
   the transistors' at fast (section "Model").
